@@ -1,0 +1,15 @@
+lna_noise: noise figure with the self-test switch off
+.include spice/maavik_top.spice
+.include benches/receive_load.inc
+
+* the source resistor is noiseless, its own share is taken at 290 K in the post script
+vdd vdd 0 {vdd}
+vant ant 0 dc 0 ac 1
+rant ant rfin 50 noisy=0
+
+.control
+noise v(rfout) vant lin 18 2.4g 2.4835g
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,114 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from maavik import ngspice, shunt_search  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CHECK = "@n.xdut.xcore.xm1.nsg13_lv_nmos[ids]"
+
+
+def preamble(title):
+    return "\n".join([
+        title,
+        f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+        f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+        f'.include "{STDCELLS}"',
+        f'.include "{ROOT}/spice/maavik_top.spice"',
+        "vdd vdd 0 {vdd}",
+        "",
+    ])
+
+
+def shunt_line(length):
+    return "" if length is None else f"xshunt rfout vdd 0 rppd w=10u l={length:.6e} b=0\n"
+
+
+def ac_gain(folder, length, step):
+    # the same devices in the same order as the verdict deck, so the mismatch draw is the same
+    deck = preamble("selftest shunt search") + "\n".join([
+        "xdut vdd 0 rfin rfout tone st_en cmp_clk cmp_out maavik_top",
+        "xmixer rfout vdd 0 mixer_load",
+        shunt_line(length),
+        "vant ant 0 dc 0 ac 1",
+        "rant ant rfin 50",
+        "rtone tone 0 50",
+        "vst_en st_en 0 0",
+        "vcmp_clk cmp_clk 0 0",
+        ".control",
+        "op",
+        f"let check_current = {CHECK}",
+        "print check_current",
+        "ac lin 1 2.44g 2.44g",
+        "let gain_db = vdb(rfout) - vdb(rfin)",
+        "print gain_db",
+        ".endc",
+        ".end",
+        "",
+    ])
+    return ngspice.need(ngspice.run(deck, folder, f"search{step}"), "gain_db", "check_current")
+
+
+def verdict(folder, length):
+    tester = (ROOT / "benches/tester.inc").read_text().replace("$ROOT", str(ROOT))
+    deck = preamble("selftest verdict") + tester + "\n".join([
+        shunt_line(length),
+        "vant ant 0 dc 0",
+        "rant ant rfin 50",
+        ".control",
+        f"save v(cmp_clk) v(pass_out) v(done_out) v(vdd) v(xdut.det_lna) v(xdut.det_ref) {CHECK}",
+        "tran 10p 405n 0 10.25p",
+        f"let check_trace = {CHECK}",
+        "let check_current = check_trace[0]",
+        "meas tran t_strobe when v(cmp_clk)=0.6 rise=1",
+        "let detector_difference = v(xdut.det_lna) - v(xdut.det_ref)",
+        "meas tran difference_v find detector_difference at=$&t_strobe",
+        "let cmp_difference_mv = difference_v*1e3",
+        "meas tran pass_v find v(pass_out) at=402n",
+        "meas tran done_v find v(done_out) at=402n",
+        "let pass = pass_v gt 0.5*v(vdd)[0]",
+        "let done = done_v gt 0.5*v(vdd)[0]",
+        "print check_current cmp_difference_mv pass done",
+        ".endc",
+        ".end",
+        "",
+    ])
+    return ngspice.need(ngspice.run(deck, folder, "verdict"), "check_current", "cmp_difference_mv", "pass", "done")
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    target = float(os.environ.get("SIGNOFF_TARGET_GAIN_DB", "0"))
+    steps = iter(range(100))
+    checks = []
+
+    def gain_at(length):
+        gain, check = ac_gain(folder, length, next(steps))
+        checks.append(check)
+        return gain
+
+    if target > 0:
+        length, gain = shunt_search.search(gain_at, target)
+        print(f"shunt_length_um = {length * 1e6:.4f}")
+    else:
+        length, gain = None, gain_at(None)
+    print(f"gain_set_db = {gain:.4f}")
+
+    check, difference, passed, done = verdict(folder, length)
+    # a different mismatch draw in the verdict run would make the search meaningless
+    if abs(check - checks[-1]) > 1e-6 * abs(checks[-1]):
+        raise ngspice.SimulationError(f"the verdict run drew other mismatch than the search: {check:.9g} A against {checks[-1]:.9g} A")
+    print(f"cmp_difference_mv = {difference:.4f}")
+    print(f"pass = {passed:g}")
+    print(f"done = {done:g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, shunt_search.SearchError) as error:
+        print(f"selftest: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,28 @@
+* maavik: receive path, bias and self-test, one level above the leaf blocks
+.subckt maavik_top vdd vss rfin rfout tone st_en cmp_clk cmp_out
+
+* logic drive into the analog blocks
+xbuf_en st_en_buf st_en vdd vss sg13g2_buf_4
+xbuf_clk cmp_clk_buf cmp_clk vdd vss sg13g2_buf_4
+
+* receive path
+* k is positive: the source winding's mutual adds to Ls in Re Zin, so the same match needs less Ls
+xxfmr rfin gate_in src vss vss xfmr
+xcore vdd vss gate_in src rfout ibias_lna lna_core
+xtank vdd rfout tank_ind
+xbias vdd vss ibias_lna ibias_det lna_bias
+
+* self-test
+xswitch vdd vss tone rfin ref st_en_buf st_switch
+xdet_lna vdd vss rfout det_lna st_en_buf ibias_det st_detector
+xdet_ref vdd vss ref det_ref st_en_buf ibias_det st_detector
+xcmp vdd vss det_lna det_ref cmp_clk_buf cmp_out st_comparator
+
+* estimated wire loads
+xw_rfin rfin vss cparasitic c=20f
+xw_ibias ibias_lna vss cparasitic c=10f
+xw_ibdet ibias_det vss cparasitic c=15f
+xw_ref ref vss cparasitic c=5f
+xw_detl det_lna vss cparasitic c=5f
+xw_detr det_ref vss cparasitic c=5f
+.ends maavik_top

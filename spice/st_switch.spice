@@ -1,0 +1,34 @@
+* self-test tone switch, attenuator and reference divider
+.subckt st_switch vdd vss tone rfin ref en
+
+* gate drive
+xmi1p enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=2p ad=1p ps=6u pd=1u ; drives shunt gate and second stage
+xmi1n enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=1p ad=1p ps=3u pd=3u ; half the pmos width for a mid-rail trip
+xmi2p ens enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=6p ad=4p ps=11u pd=2u ; 0.8 pf series gate in about 1 ns
+xmi2n ens enb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=4p ad=2p ps=10u pd=1u ; pull-down of series gate
+
+* attenuator, unit rppd 2u x 2u (294 ohm) everywhere so every ratio is a unit count
+xrser tone att vss rppd w=2u l=2u b=0 m=6 ; series leg, 49 ohm
+xrsh att vss vss rppd w=2u l=2u b=0 m=64 ; shunt leg, 4.6 ohm stiff source for rfin
+
+* series and shunt switches
+xmser rfin ens att vss sg13_lv_nmos w=400u l=0.13u ng=100 as=102p ad=100p ps=59u pd=50u ; 1.9 ohm on at ss_cold, 0.27 pf off, rfin on the inner strips
+xmsh att enb vss vss sg13_lv_nmos w=200u l=0.13u ng=50 as=52p ad=50p ps=34u pd=25u ; about 3 ohm to vss while off
+
+* reference divider, seven segments of nine parallel units, tap three up
+xrd1 tone d1 vss rppd w=2u l=2u b=0 m=9 ; top segment
+xrd2 d1 d2 vss rppd w=2u l=2u b=0 m=9 ; top segment
+xrd3 d2 d3 vss rppd w=2u l=2u b=0 m=9 ; top segment
+xrd4 d3 ref vss rppd w=2u l=2u b=0 m=9 ; top segment, 56 ohm at the tap
+xrd5 ref d5 vss rppd w=2u l=2u b=0 m=9 ; bottom segment
+xrd6 d5 d6 vss rppd w=2u l=2u b=0 m=9 ; bottom segment
+xrd7 d6 vss vss rppd w=2u l=2u b=0 m=9 ; bottom segment
+
+* wire loads
+xw1 tone vss cparasitic c=30f
+xw2 att vss cparasitic c=40f
+xw3 rfin vss cparasitic c=30f
+xw4 ref vss cparasitic c=10f
+xw5 ens vss cparasitic c=20f
+xw6 enb vss cparasitic c=20f
+.ends st_switch
