@@ -31,7 +31,7 @@ sim: build
 
 # the gain at which the self-test verdict flips, mismatch off
 threshold: build
-	$(PYTHON) -m maavik.threshold --config $(CONFIG) --corner $(CORNER)
+	$(PYTHON) -m maavik.threshold --corner $(CORNER)
 
 gmid:
 	$(PYTHON) benches/gmid_plot.py

@@ -6,16 +6,16 @@ xmixer rfout vdd 0 mixer_load
 vclk clk_source 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
 rclk clk_source clk 50
 cclk clk 0 20f
-vrst rst_source 0 pwl(0 0 22n 0 22.2n {vdd})
+vrst rst_source 0 pwl(0 0 12n 0 12.2n {vdd})
 rrst rst_source rst_n 50
 crst rst_n 0 20f
-vsdi sdi_source 0 pwl(0 0 60n 0 60.2n {vdd} 80n {vdd} 80.2n 0 90n 0 90.2n {vdd} 100n {vdd} 100.2n 0
-+ 120n 0 120.2n {vdd} 130n {vdd} 130.2n 0 140n 0 140.2n {vdd} 150n {vdd} 150.2n 0)
+vsdi sdi_source 0 pwl(0 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0
++ 70n 0 70.2n {vdd} 80n {vdd} 80.2n 0 90n 0 90.2n {vdd} 100n {vdd} 100.2n 0)
 rsdi sdi_source sdi 50
 csdi sdi 0 20f
 
 * synthesizer tone, 300 mV peak behind 50 ohm, starting with the last bit of the command
-vtone tone_source 0 sin(0 0.3 2.44g 140n)
+vtone tone_source 0 sin(0 0.3 2.44g 90n)
 rtone tone_source tone 50
 
 * sequencer

@@ -12,7 +12,7 @@ rant ant rfin 50
 
 .control
 save v(rfin) v(rfout) v(cmp_clk) v(pass_out) v(done_out) v(vdd) v(xdut.det_lna) v(xdut.det_ref)
-tran 10p 405n 0 10.25p
+tran 10p 352n 0 10.25p
 
 * receive gain over 80 whole periods
 let omega = 2*pi*2.44e9
@@ -32,8 +32,8 @@ meas tran t_strobe when v(cmp_clk)=0.6 rise=1
 let detector_difference = v(xdut.det_lna) - v(xdut.det_ref)
 meas tran difference_v find detector_difference at=$&t_strobe
 let cmp_difference_mv = difference_v*1e3
-meas tran pass_v find v(pass_out) at=402n
-meas tran done_v find v(done_out) at=402n
+meas tran pass_v find v(pass_out) at=350n
+meas tran done_v find v(done_out) at=350n
 let pass = pass_v gt 0.5*v(vdd)[0]
 let done = done_v gt 0.5*v(vdd)[0]
 print cmp_difference_mv pass done

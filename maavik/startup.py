@@ -48,15 +48,19 @@ def read_ramp(path):
 
 
 def settle_time(time, supply, current, reference, tolerance=TOLERANCE):
-    """Seconds from the supply reaching its final value until the current stays within the band."""
+    """Seconds from the supply reaching its final value until the current stays within the band.
+
+    Returns (seconds, settled). A current still outside the band at the end gives the
+    whole time after the supply was ready, which is only a lower bound.
+    """
     if reference < LEAST_CONDUCTING_A:
         raise StartupError(f"the reference operating point carries {reference:.3g} A, so it is not the conducting one")
     supply_ready = time[np.argmax(supply >= (1 - 1e-5) * supply[-1])]
     outside = np.abs(current - reference) > tolerance * reference
     if outside[-1]:
-        raise StartupError(f"the current ends at {current[-1]:.4g} A, outside {tolerance:.0%} of the conducting {reference:.4g} A")
+        return time[-1] - supply_ready, False
     settled = time[np.flatnonzero(outside)[-1] + 1] if outside.any() else time[0]
-    return max(0.0, settled - supply_ready)
+    return max(0.0, settled - supply_ready), True
 
 
 def main(argv=None):
@@ -66,11 +70,15 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         reference = read_reference(folder / "reference.txt")
-        times = {name: settle_time(*read_ramp(folder / f"ramp_{name}.txt"), reference) for name in ("fast", "slow")}
+        results = {name: settle_time(*read_ramp(folder / f"ramp_{name}.txt"), reference) for name in ("fast", "slow")}
     except StartupError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, seconds in times.items():
+    times = {name: seconds for name, (seconds, _) in results.items()}
+    for name, (seconds, settled) in results.items():
+        if not settled:
+            print(f"note: the {name} ramp never stayed within {TOLERANCE:.0%} of {reference * 1e3:.3f} mA, "
+                  "so its figure is the whole simulated time after the supply, a lower bound")
         print(f"startup_{name}_us = {seconds * 1e6:.4f}")
     print(f"startup_us = {max(times.values()) * 1e6:.4f}")
     return 0

@@ -1,0 +1,36 @@
+import math
+
+import pytest
+
+from maavik import threshold
+
+
+def detector_difference(gain_db, threshold_db=16.0, scale_mv=1.2):
+    return scale_mv * (10 ** (gain_db / 10) - 10 ** (threshold_db / 10))
+
+
+def test_secant_is_exact_for_a_square_law_detector():
+    first = (14.5, detector_difference(14.5))
+    second = (17.5, detector_difference(17.5))
+    assert threshold.next_gain(first, second) == pytest.approx(16.0, abs=1e-9)
+    assert threshold.next_gain(second, first) == pytest.approx(16.0, abs=1e-9)
+
+
+def test_search_finds_an_offset_threshold():
+    gain, _ = threshold.search(lambda g: (detector_difference(g, threshold_db=15.3) + 0.01 * math.sin(g), 0))
+    assert gain == pytest.approx(15.3, abs=0.05)
+
+
+def test_parse_reads_the_bench_line():
+    text = "selftest tt target_gain_db=14.5: shunt_length_um=3.7, gain_set_db=14.5, cmp_difference_mv=-8.4455, pass=0, done=1\n"
+    assert threshold.parse(text) == (-8.4455, 0.0)
+
+
+def test_parse_fails_without_a_verdict():
+    with pytest.raises(threshold.ThresholdError):
+        threshold.parse("selftest tt: the command of bench selftest exited with 1\n")
+
+
+def test_flat_difference_fails():
+    with pytest.raises(threshold.ThresholdError):
+        threshold.next_gain((14.5, 3.0), (17.5, 3.0))
