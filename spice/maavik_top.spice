@@ -6,7 +6,8 @@ xbuf_en st_en_buf st_en vdd vss sg13g2_buf_4
 xbuf_clk cmp_clk_buf cmp_clk vdd vss sg13g2_buf_4
 
 * receive path
-* k is positive: the source winding's mutual adds to Ls in Re Zin, so the same match needs less Ls
+* k is positive: the windings aid, so M adds to the degeneration and twice to the series resonance
+* without adding winding loss
 xxfmr rfin gate_in src vss vss xfmr
 xcore vdd vss gate_in src rfout ibias_lna lna_core
 xtank vdd rfout tank_ind

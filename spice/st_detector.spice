@@ -18,17 +18,17 @@ xrrep vdd srep vss rppd w=1u l=30.7u b=0 ; 8 kohm, copy of the source resistor
 xmrep gate gate srep vdd sg13_lv_pmos w=40u l=1u ng=8 as=10p ad=12.5p ps=4u pd=15u ; 40 um2 weak inversion, twin of the detector
 
 * detector, input coupled to the source
-xcin in src cap_cmim w=16.3u l=16.3u ; 0.4 pf, keeps 90 % of the input at the source
-xrsrc vdd src vss rppd w=1u l=30.7u b=0 ; 8 kohm, degeneration gms*r of 0.6 and 5 kohm input
+xcin in src cap_cmim w=16.3u l=16.3u ; 0.4 pf, 85 % of the input reaches the source
+xrsrc vdd src vss rppd w=1u l=30.7u b=0 ; 8 kohm, gms*r near 0.6, 8 kohm input with the device
 xmdet out gate src vdd sg13_lv_pmos w=40u l=1u ng=8 as=10p ad=12.5p ps=4u pd=15u ; 40 um2 for 0.35 mV vt sigma, source on inner strips
 
 * load and filter
-xrload out vss vss rppd w=0.5u l=241u b=0 ; 125 kohm, 0.25 V at 2 uA
+xrload out vss vss rppd w=0.5u l=241u b=0 ; 125 kohm, 0.21 V quiescent at 2 uA
 xcload out vss cap_cmim w=14.1u l=14.1u ; 0.3 pf, 37 ns single pole with the load
 
 * wire loads
 xw1 src vss cparasitic c=10f
 xw2 gate vss cparasitic c=10f
-xw4 out vss cparasitic c=10f
-xw5 nd vss cparasitic c=5f
+xw3 out vss cparasitic c=10f
+xw4 nd vss cparasitic c=5f
 .ends st_detector

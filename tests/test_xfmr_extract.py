@@ -122,3 +122,14 @@ def test_command_line_fails_on_bad_input(name):
     assert result.returncode != 0
     assert "error" in result.stderr
     assert result.stdout == ""
+
+
+def test_lumped_transformer_has_q_10_at_2g44(tmp_path):
+    deck = (CASES / "xfmr_two_port.sp").read_text().replace("../../spice/xfmr.spice", str(ROOT / "spice/xfmr.spice"))
+    (tmp_path / "two_port.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "two_port.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    figures = extract_file(tmp_path / "xfmr.s2p", 2.44e9)
+    assert figures.qp == pytest.approx(10.0, abs=0.2)
+    assert figures.qs == pytest.approx(10.0, abs=0.2)
+    assert figures.k == pytest.approx(0.7, abs=0.03)
