@@ -10,8 +10,17 @@ ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CHECK = "@n.xdut.xcore.xm1.nsg13_lv_nmos[ids]"
 
+# die defects that the self-test must report as a fail, by the code in parameter defect
+NO_DEFECT, DEAD_BIAS, NO_TONE = 0, 1, 2
+DEFECTS = {
+    NO_DEFECT: "",
+    # the bias loop held in its zero-current state, as an unstarted or broken cell leaves it
+    DEAD_BIAS: "vdead_pgate xdut.xbias.pgate vdd 0\nvdead_ngate xdut.xbias.ngate 0 0\n",
+    NO_TONE: "",
+}
 
-def preamble(title):
+
+def preamble(title, defect):
     return "\n".join([
         title,
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
@@ -19,7 +28,7 @@ def preamble(title):
         f'.include "{STDCELLS}"',
         f'.include "{ROOT}/spice/maavik_top.spice"',
         "vdd vdd 0 {vdd}",
-        "",
+        DEFECTS[defect],
     ])
 
 
@@ -27,9 +36,9 @@ def shunt_line(length):
     return "" if length is None else f"xshunt rfout vdd 0 rppd w=10u l={length:.6e} b=0\n"
 
 
-def ac_gain(folder, length, step):
+def ac_gain(folder, length, defect, step):
     # the same devices in the same order as the verdict deck, so the mismatch draw is the same
-    deck = preamble("selftest shunt search") + "\n".join([
+    deck = preamble("selftest shunt search", defect) + "\n".join([
         "xdut vdd 0 rfin rfout tone st_en cmp_clk cmp_out maavik_top",
         "xmixer rfout vdd 0 mixer_load",
         shunt_line(length),
@@ -52,41 +61,52 @@ def ac_gain(folder, length, step):
     return ngspice.need(ngspice.run(deck, folder, f"search{step}"), "gain_db", "check_current")
 
 
-def verdict(folder, length):
+def verdict(folder, length, defect):
     tester = (ROOT / "benches/tester.inc").read_text().replace("$ROOT", str(ROOT))
-    deck = preamble("selftest verdict") + tester + "\n".join([
+    tone_peak = 0 if defect == NO_TONE else 0.3
+    deck = preamble("selftest verdict", defect) + tester + "\n".join([
+        ".param frame=0",
+        f".param tone_peak={tone_peak}",
         shunt_line(length),
         "vant ant 0 dc 0",
         "rant ant rfin 50",
         ".control",
         f"save v(cmp_clk) v(pass_out) v(done_out) v(vdd) v(xdut.det_lna) v(xdut.det_ref) {CHECK}",
-        "tran 10p 352n 0 10.25p",
+        "tran 10p 362n 0 10.25p",
         f"let check_trace = {CHECK}",
         "let check_current = check_trace[0]",
-        "meas tran t_strobe when v(cmp_clk)=0.6 rise=1",
         "let detector_difference = v(xdut.det_lna) - v(xdut.det_ref)",
+        "meas tran t_check when v(cmp_clk)=0.6 rise=1",
+        "meas tran check_v find detector_difference at=$&t_check",
+        "meas tran t_strobe when v(cmp_clk)=0.6 rise=2",
         "meas tran difference_v find detector_difference at=$&t_strobe",
+        "let cmp_check_mv = check_v*1e3",
         "let cmp_difference_mv = difference_v*1e3",
-        "meas tran pass_v find v(pass_out) at=350n",
-        "meas tran done_v find v(done_out) at=350n",
+        "meas tran pass_v find v(pass_out) at=360n",
+        "meas tran done_v find v(done_out) at=360n",
         "let pass = pass_v gt 0.5*v(vdd)[0]",
         "let done = done_v gt 0.5*v(vdd)[0]",
-        "print check_current cmp_difference_mv pass done",
+        "print check_current cmp_check_mv cmp_difference_mv pass done",
         ".endc",
         ".end",
         "",
     ])
-    return ngspice.need(ngspice.run(deck, folder, "verdict"), "check_current", "cmp_difference_mv", "pass", "done")
+    names = ("check_current", "cmp_check_mv", "cmp_difference_mv", "pass", "done")
+    return ngspice.need(ngspice.run(deck, folder, "verdict"), *names)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     target = float(os.environ.get("SIGNOFF_TARGET_GAIN_DB", "0"))
+    code = float(os.environ.get("SIGNOFF_DEFECT", NO_DEFECT))
+    if code not in DEFECTS:
+        raise ngspice.SimulationError(f"unknown defect code {code:g}, not one of {sorted(DEFECTS)}")
+    defect = int(code)
     steps = iter(range(100))
     checks = []
 
     def gain_at(length):
-        gain, check = ac_gain(folder, length, next(steps))
+        gain, check = ac_gain(folder, length, defect, next(steps))
         checks.append(check)
         return gain
 
@@ -97,10 +117,11 @@ def main():
         length, gain = None, gain_at(None)
     print(f"gain_set_db = {gain:.4f}")
 
-    check, difference, passed, done = verdict(folder, length)
+    check, check_difference, difference, passed, done = verdict(folder, length, defect)
     # a different mismatch draw in the verdict run would make the search meaningless
-    if abs(check - checks[-1]) > 1e-6 * abs(checks[-1]):
+    if abs(check - checks[-1]) > 1e-6 * abs(checks[-1]) + 1e-12:
         raise ngspice.SimulationError(f"the verdict run drew other mismatch than the search: {check:.9g} A against {checks[-1]:.9g} A")
+    print(f"cmp_check_mv = {check_difference:.4f}")
     print(f"cmp_difference_mv = {difference:.4f}")
     print(f"pass = {passed:g}")
     print(f"done = {done:g}")

@@ -2,20 +2,22 @@
 xdut vdd 0 rfin rfout tone st_en cmp_clk cmp_out maavik_top
 xmixer rfout vdd 0 mixer_load
 
-* tester: 50 ohm drivers with 200 ps edges, opcode 8'hA5 after the start bit
+* tester: 50 ohm drivers with 200 ps edges, opcode 8'hA5 after the start bit, the frame
+* starting at the bench's parameter frame, the tone peak at its parameter tone_peak
 vclk clk_source 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
 rclk clk_source clk 50
 cclk clk 0 20f
 vrst rst_source 0 pwl(0 0 12n 0 12.2n {vdd})
 rrst rst_source rst_n 50
 crst rst_n 0 20f
-vsdi sdi_source 0 pwl(0 0 10n 0 10.2n {vdd} 30n {vdd} 30.2n 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0
-+ 70n 0 70.2n {vdd} 80n {vdd} 80.2n 0 90n 0 90.2n {vdd} 100n {vdd} 100.2n 0)
+vsdi sdi_source 0 pwl(0 0 {frame+10n} 0 {frame+10.2n} {vdd} {frame+30n} {vdd} {frame+30.2n} 0
++ {frame+40n} 0 {frame+40.2n} {vdd} {frame+50n} {vdd} {frame+50.2n} 0 {frame+70n} 0 {frame+70.2n} {vdd}
++ {frame+80n} {vdd} {frame+80.2n} 0 {frame+90n} 0 {frame+90.2n} {vdd} {frame+100n} {vdd} {frame+100.2n} 0)
 rsdi sdi_source sdi 50
 csdi sdi 0 20f
 
-* synthesizer tone, 300 mV peak behind 50 ohm, starting with the last bit of the command
-vtone tone_source 0 sin(0 0.3 2.44g 90n)
+* synthesizer tone behind 50 ohm, starting with the start bit of the command
+vtone tone_source 0 sin(0 {tone_peak} 2.44g {frame+10n})
 rtone tone_source tone 50
 
 * sequencer

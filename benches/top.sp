@@ -3,8 +3,10 @@ top: whole circuit in transient, receive gain and then one self-test command
 .include benches/tester.inc
 
 vdd vdd 0 {vdd}
+.param frame=50n
+.param tone_peak=0.3
 
-* antenna, -40 dBm available for 146 rf periods, then quiet
+* antenna, -40 dBm available for 146 rf periods, then quiet before the frame starts
 * the second sine cancels the first exactly, because it starts a whole number of periods later
 vant_on ant_mid 0 sin(0 6.325m 2.44g 0)
 vant_off ant ant_mid sin(0 -6.325m 2.44g 59.836066n)
@@ -12,7 +14,7 @@ rant ant rfin 50
 
 .control
 save v(rfin) v(rfout) v(cmp_clk) v(pass_out) v(done_out) v(vdd) v(xdut.det_lna) v(xdut.det_ref)
-tran 10p 352n 0 10.25p
+tran 10p 412n 0 10.25p
 
 * receive gain over 80 whole periods
 let omega = 2*pi*2.44e9
@@ -27,15 +29,18 @@ meas tran out_s integ rfout_sin from=24.590164n to=57.377049n
 let gain_db = 20*log10(sqrt(out_c^2 + out_s^2)/sqrt(in_c^2 + in_s^2))
 print gain_db
 
-* verdict
-meas tran t_strobe when v(cmp_clk)=0.6 rise=1
+* the reference check with the switch off, then the verdict
 let detector_difference = v(xdut.det_lna) - v(xdut.det_ref)
+meas tran t_check when v(cmp_clk)=0.6 rise=1
+meas tran check_v find detector_difference at=$&t_check
+meas tran t_strobe when v(cmp_clk)=0.6 rise=2
 meas tran difference_v find detector_difference at=$&t_strobe
+let cmp_check_mv = check_v*1e3
 let cmp_difference_mv = difference_v*1e3
-meas tran pass_v find v(pass_out) at=350n
-meas tran done_v find v(done_out) at=350n
+meas tran pass_v find v(pass_out) at=410n
+meas tran done_v find v(done_out) at=410n
 let pass = pass_v gt 0.5*v(vdd)[0]
 let done = done_v gt 0.5*v(vdd)[0]
-print cmp_difference_mv pass done
+print cmp_check_mv cmp_difference_mv pass done
 .endc
 .end

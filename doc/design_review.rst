@@ -82,3 +82,88 @@ the design, and the last column names the test or run that covers it today.
        shunt by an AC search.
      - The self-test rows with 8 samples at 5 corners. The 300-sample make target
        is not run yet.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with nothing simulated, gave two
+more cases. Each was run on the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ss_cold with the 1 ms ramp, a bias cell stuck at zero current settles
+       within 5% of its own leakage at once, so a start-up figure taken against the
+       end of the run reads about 0 us for a dead receiver.
+     - serious
+     - The 5% band is taken from the conducting operating point, solved separately
+       at the same corner, and the run fails if that point carries under 1 mA. A
+       current that never stays in the band gives the whole simulated time after the
+       supply, a failing lower bound.
+     - ``tests/test_startup.py`` (a flat leakage waveform must not pass), and the
+       planted fault ``startup_branch_cut``, whose fast ramp stalls at ss_cold and
+       reads 3.4 us against 2 us.
+   * - S2
+     - With the detectors biased from lna_bias, a die whose bias cell is dead, or a
+       test without the synthesizer tone, leaves both detector outputs equal, so the
+       comparator decides on its own offset and about half of such dice pass.
+     - serious
+     - The sequencer strobes the comparator twice. The first strobe comes right
+       after the command, with the series switch still off, and the reference
+       detector must win it. The second, 24 cycles after st_en, is the verdict, and
+       pass needs both. A dead bias or a missing tone gives the same decision at both
+       strobes, so it fails. The detectors stay biased so that they are settled at
+       the first strobe, and the benches start the tone with the start bit.
+     - Rows selftest_dead_bias and selftest_no_tone, 4 samples at tt and ff_hot.
+       Without mismatch the two strobes can see differences of 0.01 mV, and a die
+       whose total offset lies within the comparator's noise could still pass
+       without a tone. ngspice has no transient noise, so that share is not
+       simulated.
+
+Changes of architecture after the first runs
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - With the real LNA the verdict flipped at 15.52 dB at tt, 0.5 dB under the
+       design threshold. The detector outputs carried a few mV of 2.44 GHz ripple,
+       and the LNA path's ripple is shifted in phase against the reference path's,
+       so their difference at the strobe depended on the LNA's phase.
+     - moderate
+     - A second filter pole in st_detector (20 kohm, 0.3 pF) after the 30 ns first
+       pole. The threshold at tt moved to 15.87 dB.
+     - ``make threshold`` at tt, ss_hot and ff_cold, no mismatch.
+   * - A2
+     - The threshold spread from 15.53 dB at ff_cold to 16.33 dB at ss_hot, and
+       selftest_gain_14p5 passed in one sample each at ff_cold and ff_hot. Part of
+       it is the series switch's on resistance (1.27 to 2.20 ohm) against the
+       25 ohm at rfin.
+     - serious
+     - The divider's top leg holds an always-on switch of the same type at 7.4
+       times the series switch's on resistance, so the reference follows the same
+       drift. The switch block's own ratio spread fell from 0.45 to 0.24 dB.
+     - ``make threshold`` at three corners, and the self-test rows with 8 samples
+       at 5 corners.
+   * - A3
+     - The first-strobe check of S2 found the detectors still starting up 85 ns
+       after an enable, with only 12 mV between them at tt.
+     - moderate
+     - The detectors are biased whenever the bias cell runs (about 60 uW), and the
+       sequencer keeps the plan's ports.
+     - Bench top prints the first strobe's difference (about -22 mV at tt), and
+       the self-test rows.

@@ -14,3 +14,42 @@ whatever the circuit temperature. The source resistor is now noiseless
 (``noisy=0``) and its own share, 4 k T0 Rs at T0 = 290 K, is formed in the
 measurement, so F = 1 + added noise / source share. The pad now reads 6.73, 6.13
 and 5.33 dB at 85, 27 and -40 C (``tests/test_noise_figure.py``).
+
+Self-test threshold low with the real LNA
+-----------------------------------------
+
+The first whole-circuit threshold search put the flip at 15.52 dB at tt, against
+15.88 dB with an ideal gain stage in the detector's own testbench. The detector
+outputs carried a few mV of RF ripple, and the two detectors see it at different
+phases once a real LNA sits in one path. A second filter pole in st_detector
+removed most of it, and the flip moved to 15.87 dB.
+
+Self-test threshold drifting with the switch's on resistance
+------------------------------------------------------------
+
+The 14.5 dB row passed in one of eight samples at ff_cold and at ff_hot, because the
+threshold fell to 15.53 dB at ff_cold while it rose to 16.33 dB at ss_hot. The series
+switch's on resistance moves from 1.27 to 2.20 ohm over corners against the 25 ohm at
+rfin. An always-on switch of the same type now sits in the reference divider at 7.4
+times that resistance.
+
+First strobe before the detectors had settled
+---------------------------------------------
+
+The reference check of the self-test first ran with the detectors enabled at the
+start bit. Their bias line slews at 2 uA, so 85 ns later the reference detector was
+only 12 mV ahead. The detectors are now biased all the time.
+
+ngspice traps met in the benches
+--------------------------------
+
+- In a ``let`` line, ``>`` redirects the output to a file, so ``let pass = v > 0.6``
+  wrote a file named after the right-hand side. Comparisons use ``gt``.
+- The co-simulated sequencer cannot be reloaded. ``reset`` after the first analysis
+  gave "This VVP simulation has already run and can not be reused", so the
+  self-test's shunt search runs in decks of its own without the sequencer, with the
+  same devices in the same order, and the verdict run checks that its mismatch draw
+  equals the search's.
+- ``wrs2p`` writes no Touchstone file unless a vector ``Rbase`` exists.
+- A ``save`` before ``op`` limits what a later ``ac`` keeps, and ``reset`` drops the
+  ``save`` list.

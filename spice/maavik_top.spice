@@ -14,9 +14,11 @@ xtank vdd rfout tank_ind
 xbias vdd vss ibias_lna ibias_det lna_bias
 
 * self-test
+* the detectors stay biased, so that the reference check right after the command
+* finds them settled
 xswitch vdd vss tone rfin ref st_en_buf st_switch
-xdet_lna vdd vss rfout det_lna st_en_buf ibias_det st_detector
-xdet_ref vdd vss ref det_ref st_en_buf ibias_det st_detector
+xdet_lna vdd vss rfout det_lna vdd ibias_det st_detector
+xdet_ref vdd vss ref det_ref vdd ibias_det st_detector
 xcmp vdd vss det_lna det_ref cmp_clk_buf cmp_out st_comparator
 
 * estimated wire loads

@@ -20,15 +20,22 @@ xmrep gate gate srep vdd sg13_lv_pmos w=40u l=1u ng=8 as=10p ad=12.5p ps=4u pd=1
 * detector, input coupled to the source
 xcin in src cap_cmim w=16.3u l=16.3u ; 0.4 pf, 85 % of the input reaches the source
 xrsrc vdd src vss rppd w=1u l=30.7u b=0 ; 8 kohm, gms*r near 0.6, 8 kohm input with the device
-xmdet out gate src vdd sg13_lv_pmos w=40u l=1u ng=8 as=10p ad=12.5p ps=4u pd=15u ; 40 um2 for 0.35 mV vt sigma, source on inner strips
+xmdet rect gate src vdd sg13_lv_pmos w=40u l=1u ng=8 as=10p ad=12.5p ps=4u pd=15u ; 40 um2 for 0.35 mV vt sigma, source on inner strips
 
 * load and filter
-xrload out vss vss rppd w=0.5u l=241u b=0 ; 125 kohm, 0.21 V quiescent at 2 uA
-xcload out vss cap_cmim w=14.1u l=14.1u ; 0.3 pf, 37 ns single pole with the load
+xrload rect vss vss rppd w=0.5u l=241u b=0 ; 125 kohm, 0.21 V quiescent at 2 uA
+xcload rect vss cap_cmim w=12.6u l=12.6u ; 0.24 pf, 30 ns with the load
+
+* ripple filter
+* the drain's overlap capacitance feeds a few mV of the rf input through to the
+* first pole, and the two detectors see it at different phases, so a second pole strips it
+xrfilt rect out vss rppd w=0.5u l=38.5u b=0 ; 20 kohm, no dc current into the comparator gate
+xcfilt out vss cap_cmim w=14.1u l=14.1u ; 0.3 pf, 6 ns, ripple down by 90 at 2.44 ghz
 
 * wire loads
 xw1 src vss cparasitic c=10f
 xw2 gate vss cparasitic c=10f
-xw3 out vss cparasitic c=10f
+xw3 rect vss cparasitic c=10f
+xw5 out vss cparasitic c=5f
 xw4 nd vss cparasitic c=5f
 .ends st_detector

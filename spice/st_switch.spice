@@ -15,11 +15,14 @@ xrsh att vss vss rppd w=2u l=2u b=0 m=64 ; shunt leg, 4.6 ohm stiff source for r
 xmser rfin ens att vss sg13_lv_nmos w=400u l=0.13u ng=100 as=102p ad=100p ps=59u pd=50u ; 1.9 ohm on at ss_cold, 0.27 pf off, rfin on the inner strips
 xmsh att enb vss vss sg13_lv_nmos w=200u l=0.13u ng=50 as=52p ad=50p ps=34u pd=25u ; about 3 ohm to vss while off
 
-* reference divider, seven segments of nine parallel units, tap three up
-xrd1 tone d1 vss rppd w=2u l=2u b=0 m=9 ; top segment
+* reference divider, 98 ohm under 132 ohm with the tracking switch
+* the divider's top leg holds a switch of the series switch's type, always on, at 7.4 times
+* its on resistance, so that the ratio drifts with ron as the rfin level does
+xmtrack tone vdd dt vss sg13_lv_nmos w=54u l=0.13u ng=14 as=11.4p ad=10.3p ps=67.6u pd=59.3u ; 11.8 ohm at tt, ron of xmser times 7.4
+xrd1 dt d1 vss rppd w=2u l=2u b=0 m=9 ; top segment
 xrd2 d1 d2 vss rppd w=2u l=2u b=0 m=9 ; top segment
 xrd3 d2 d3 vss rppd w=2u l=2u b=0 m=9 ; top segment
-xrd4 d3 ref vss rppd w=2u l=2u b=0 m=9 ; top segment, 56 ohm at the tap
+xrd4 d3 ref vss rppd w=2u l=2u b=0 m=13 ; trim segment, 23 ohm, centres the threshold on 16.0 db
 xrd5 ref d5 vss rppd w=2u l=2u b=0 m=9 ; bottom segment
 xrd6 d5 d6 vss rppd w=2u l=2u b=0 m=9 ; bottom segment
 xrd7 d6 vss vss rppd w=2u l=2u b=0 m=9 ; bottom segment
