@@ -33,8 +33,10 @@ sim: build
 threshold: build
 	$(PYTHON) -m maavik.threshold --corner $(CORNER)
 
+# gm/ID and fT of the input device against current density, into doc/gmid.csv and doc/gmid.png
 gmid:
-	$(PYTHON) benches/gmid_plot.py
+	signoff sim benches/design.toml gmid --corner tt,ss_hot,ff_cold --out build/gmid
+	$(PYTHON) benches/gmid_plot.py build/gmid/spec/gmid/*/gmid_sweep.txt
 
 clean:
 	rm -rf build spec

@@ -2,7 +2,7 @@ gm/id and ft of sg13_lv_nmos at l=0.13u against current density
 
 * 3 um fingers as in the lna devices
 xm1 d g 0 0 sg13_lv_nmos w=30u l=0.13u ng=10 as=6.6p ad=5.7p ps=40.4u pd=33.8u
-vd d 0 0.6
+vd d 0 {vdd/2}
 vg g 0 0.5
 
 .control

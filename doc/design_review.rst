@@ -80,8 +80,8 @@ the design, and the last column names the test or run that covers it today.
      - Detectors run in weak inversion with devices of at least 20 um2, the
        comparator offset is at most 4 mV sigma, and each shunted sample finds its own
        shunt by an AC search.
-     - The self-test rows with 8 samples at 5 corners. The 300-sample make target
-       is not run yet.
+     - The self-test rows with 8 samples at 5 corners, and row A4 below. The
+       300-sample make target is not run yet.
 
 Second review of the plan
 -------------------------
@@ -165,5 +165,19 @@ Changes of architecture after the first runs
      - moderate
      - The detectors are biased whenever the bias cell runs (about 60 uW), and the
        sequencer keeps the plan's ports.
-     - Bench top prints the first strobe's difference (about -22 mV at tt), and
-       the self-test rows.
+     - Bench top prints the first strobe's difference, and the self-test rows.
+   * - A4
+     - With 8 samples at 5 corners, selftest_gain_14p5 passed in 7 of 40 samples
+       and one ff_hot sample failed its first strobe. The detector pair and the
+       comparator together showed about 7 mV sigma against a detector slope of about
+       10 mV/dB. Each detector mirrored its own current through three small devices,
+       and the comparator's latch devices were of minimum length.
+     - serious
+     - Both detectors take their gate from one shared line, set by a replica at
+       five times their size in lna_bias, through 50 kohm with a 1 pF decap, so no
+       mirror of their own adds offset and the whole input swing appears across the
+       source. The comparator's input pair grew to 18 um2 and its latch devices to
+       L = 0.26 um.
+     - At ff_hot with 8 samples the pair's difference fell to 2.6 to 2.9 mV sigma at
+       about 11 mV/dB, and every self-test row was met. Then the whole run with 8
+       samples at 5 corners.

@@ -53,3 +53,15 @@ ngspice traps met in the benches
 - ``wrs2p`` writes no Touchstone file unless a vector ``Rbase`` exists.
 - A ``save`` before ``op`` limits what a later ``ac`` keeps, and ``reset`` drops the
   ``save`` list.
+
+Detector pair and comparator offset over budget
+-----------------------------------------------
+
+With 8 mismatch samples at every corner, the 14.5 dB row passed in 7 of 40
+samples, and one ff_hot sample failed the reference check at the first strobe. The
+detector outputs differed by about 7 mV sigma against a slope of about 10 mV/dB,
+far over the random budget. Each detector had its own mirror chain and replica, of
+devices down to 4 um2, and the comparator's latch devices were of minimum length.
+Both detectors now share one gate line from a replica in lna_bias, with a decap
+that holds the gate still at RF, and the comparator's pair and latch devices are
+larger. The pair's difference fell to under 3 mV sigma at about 11 mV/dB.

@@ -2,12 +2,28 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 ERROR = re.compile(r"^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small|can not be reused|mismatched XSPICE", re.M | re.I)
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def read_wrdata(path, columns, error=ValueError):
+    """A table that wrdata wrote, with at least the given number of finite columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such table")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as reason:
+        raise error(f"{path}: not a wrdata table ({reason})") from None
+    if data.shape[0] == 0 or data.shape[1] < columns or not np.all(np.isfinite(data[:, :columns])):
+        raise error(f"{path}: needs rows of {columns} finite columns")
+    return data
 
 
 def figures(text):

@@ -6,11 +6,11 @@ inoise_spectrum referred to the source EMF.
 """
 
 import argparse
-import math
 import sys
-from pathlib import Path
 
 import numpy as np
+
+from maavik.ngspice import read_wrdata
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -21,18 +21,11 @@ class NoiseDataError(ValueError):
 
 
 def read_spectrum(path):
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseDataError(f"{path}: no noise spectrum")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise NoiseDataError(f"{path}: not a wrdata table ({error})") from None
-    if data.shape[0] == 0 or data.shape[1] < 2:
-        raise NoiseDataError(f"{path}: needs two columns, frequency and inoise_spectrum")
+    """Frequency and inoise_spectrum, as wrdata writes them."""
+    data = read_wrdata(path, 2, NoiseDataError)
     frequency, density = data[:, 0], data[:, 1]
-    if not (np.all(np.isfinite(data[:, :2])) and np.all(frequency > 0) and np.all(density >= 0)):
-        raise NoiseDataError(f"{path}: non-finite or negative values")
+    if not (np.all(frequency > 0) and np.all(density >= 0)):
+        raise NoiseDataError(f"{path}: negative frequency or noise")
     return frequency, density
 
 

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from maavik.ngspice import read_wrdata
+
 TOLERANCE = 0.05
 LEAST_CONDUCTING_A = 1e-3
 
@@ -32,16 +34,10 @@ def read_reference(path):
 
 def read_ramp(path):
     """Columns as ngspice's wrdata writes time, v(vdd) and the LNA current: t v t i."""
-    path = Path(path)
-    if not path.is_file():
-        raise StartupError(f"{path}: no ramp waveform")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise StartupError(f"{path}: not a wrdata table ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] < 4 or not np.all(np.isfinite(data[:, :4])):
-        raise StartupError(f"{path}: needs rows of time, supply, time, current")
+    data = read_wrdata(path, 4, StartupError)
     time = data[:, 0]
+    if len(time) < 2:
+        raise StartupError(f"{path}: a single point is no waveform")
     if np.any(np.diff(time) < 0):
         raise StartupError(f"{path}: time runs backwards")
     return time, data[:, 1], np.abs(data[:, 3])

@@ -57,7 +57,7 @@ def search(measure, start=(14.5, 17.5), tolerance_db=0.02, steps=6):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m maavik.threshold")
-    parser.add_argument("--config", default="benches/threshold.toml")
+    parser.add_argument("--config", default="benches/design.toml")
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
     try:

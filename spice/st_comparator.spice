@@ -6,13 +6,13 @@ xmckp clkb clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=2p ad=1p ps=6u pd=1u ; 
 xmckn clkb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=1p ad=1p ps=3u pd=3u ; mid-rail trip
 
 * strongarm, evaluates while clk is high
-xmtail tail clkb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=3p ad=2p ps=7u pd=2u ; tail switch
-xminp nodep inp tail vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=3p ad=2p ps=7u pd=2u ; 4 um2, 1.6 mV pair sigma
-xminn nodeq inn tail vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=3p ad=2p ps=7u pd=2u ; matched to xminp
-xmlp outn outp nodep vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=2p ad=1p ps=6u pd=1u ; cross-coupled pmos
-xmlq outp outn nodeq vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=2p ad=1p ps=6u pd=1u ; cross-coupled pmos
-xmln outn outp vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=1p ad=1p ps=3u pd=3u ; cross-coupled nmos
-xmlm outp outn vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=1p ad=1p ps=3u pd=3u ; cross-coupled nmos
+xmtail tail clkb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u ; tail switch, sized with the pair
+xminp nodep inp tail vdd sg13_lv_pmos w=24u l=0.75u ng=6 as=5.76p ad=4.56p ps=34.9u pd=26.3u ; 18 um2, 0.7 mV pair sigma
+xminn nodeq inn tail vdd sg13_lv_pmos w=24u l=0.75u ng=6 as=5.76p ad=4.56p ps=34.9u pd=26.3u ; matched to xminp
+xmlp outn outp nodep vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; cross-coupled pmos, 2 um2 so its offset stays under the pair's
+xmlq outp outn nodeq vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; matched to xmlp
+xmln outn outp vss vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; cross-coupled nmos, 1 um2
+xmlm outp outn vss vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; matched to xmln
 xmrp nodep clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; reset low
 xmrq nodeq clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; reset low
 xmro outn clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; reset low
