@@ -181,3 +181,12 @@ Changes of architecture after the first runs
      - At ff_hot with 8 samples the pair's difference fell to 2.6 to 2.9 mV sigma at
        about 11 mV/dB, and every self-test row was met. Then the whole run with 8
        samples at 5 corners.
+   * - A5
+     - In that whole run, 2 of 8 dead-bias samples and 1 of 8 no-tone samples at tt
+       passed. With both detector outputs within 0.05 mV, the comparator decided
+       against its previous verdict at each strobe, because the NOR latch loaded
+       the two StrongARM outputs unequally according to the state it held.
+     - serious
+     - Equal inverters buffer both StrongARM outputs into a NAND latch, so the load
+       no longer depends on the stored verdict.
+     - Rows selftest_dead_bias and selftest_no_tone.

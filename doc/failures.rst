@@ -65,3 +65,15 @@ devices down to 4 um2, and the comparator's latch devices were of minimum length
 Both detectors now share one gate line from a replica in lna_bias, with a decap
 that holds the gate still at RF, and the comparator's pair and latch devices are
 larger. The pair's difference fell to under 3 mV sigma at about 11 mV/dB.
+
+Comparator memory through its latch
+-----------------------------------
+
+Dice with a dead bias cell or no tone must fail the self-test, because both strobes
+then see the same inputs. Three of 16 such samples at tt passed. The waveforms showed
+the StrongARM deciding 0 at the first strobe and 1 at the second with inputs 0.02 mV
+apart and of the same sign. The NOR latch behind it loaded the two outputs according
+to the verdict it held, which gave an offset that flipped with every decision. Equal
+inverters now sit between the StrongARM and a NAND latch. A larger filter capacitor
+against the comparator's kickback was tried too, and dropped, because on the
+detector's 125 kohm node it slowed the first pole to about 280 ns.

@@ -18,15 +18,21 @@ xmrq nodeq clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=
 xmro outn clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; reset low
 xmrr outp clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; reset low
 
-* sr latch, both inputs low during reset hold the verdict
-xms1 s1 outn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=1p ad=1p ps=3u pd=3u ; nor2 series pmos
-xms2 latq latqb s1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=1p ad=1p ps=3u pd=3u ; nor2 series pmos
-xms3 latq outn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; nor2 pull-down
-xms4 latq latqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; nor2 pull-down
-xmr1 r1 outp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=1p ad=1p ps=3u pd=3u ; nor2 series pmos
-xmr2 latqb latq r1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=1p ad=1p ps=3u pd=3u ; nor2 series pmos
-xmr3 latqb outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; nor2 pull-down
-xmr4 latqb latq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; nor2 pull-down
+* sr latch behind inverters
+* the inverters give both strongarm outputs the same load whatever the latch holds, because
+* a state-dependent load made the comparator flip its last verdict for inputs under 0.1 mV
+xmip outpb outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light equal load on outp
+xmin outpb outp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; light equal load on outp
+xmiq outnb outn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matched to xmip
+xmiz outnb outn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; matched to xmin
+xms1 latq outpb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand2 pull-up, set while outp wins
+xms2 latq latqb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand2 pull-up
+xms3 latq outpb s1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand2 series nmos
+xms4 s1 latqb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand2 series nmos
+xmr1 latqb outnb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand2 pull-up, reset while outn wins
+xmr2 latqb latq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand2 pull-up
+xmr3 latqb outnb r1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand2 series nmos
+xmr4 r1 latq vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand2 series nmos
 
 * output buffer
 xmo1p outb latq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; first stage
