@@ -20,6 +20,36 @@ the LNA output with the same tone through an rppd divider, and a StrongARM
 comparator decides which is larger. The threshold follows the ratio of divider
 to attenuator and is nominally 16.0 dB of gain.
 
+The tester sends a start bit and the opcode 8'hA5, MSB first, on the rising edges
+of its clock (up to 100 MHz). The sequencer then clears done and pass and strobes
+the comparator once with the series switch still off, where the reference detector
+must win. It raises st_en, waits exactly 24 cycles, strobes again, and on the next
+edge latches the verdict, sets done and drops st_en. pass is set only when the
+first strobe saw the reference ahead and the second saw the LNA ahead, so a dead
+bias cell or a missing tone, which give the same decision twice, read as a fail.
+Any other opcode is ignored, and so is sdi while a test runs.
+
+| Port of maavik_top | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| rfin | in | antenna port, 50 ohm |
+| rfout | out | mixer terminals |
+| tone | in | 2.44 GHz self-test tone from the synthesizer, 50 ohm |
+| st_en | in | self-test switch enable from the sequencer |
+| cmp_clk | in | comparator strobe from the sequencer |
+| cmp_out | out | 1 when the LNA path is the larger |
+
+| Port of st_sequencer | Direction | Description |
+|---|---|---|
+| clk | in | tester clock |
+| rst_n | in | asynchronous reset, active low |
+| sdi | in | serial command |
+| cmp_out | in | comparator decision |
+| st_en | out | self-test switch enable |
+| cmp_clk | out | comparator strobe, one cycle |
+| pass | out | verdict |
+| done | out | verdict valid |
+
 ```
             tone (synthesizer)
                |
@@ -41,7 +71,35 @@ to attenuator and is nominally 16.0 dB of gain.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one sign-off run of this revision
+(`signoff run signoff/maavik.toml`), simulated on the schematic with estimated wire
+loads. No block is drawn yet, so no figure is from an extracted layout. Band figures
+are the worst point from 2.400 to 2.4835 GHz.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Gain, dB (lna_ac) | 18 min | 22.50 | 21.85 | 22.27 | 20.81 | 21.25 |
+| Noise figure, dB (lna_noise) | 3.5 max | 1.39 | 1.36 | 1.74 | 1.06 | 1.45 |
+| S11, dB (lna_sp) | -8 max | -26.3 | -20.5 | -24.8 | -20.1 | -16.6 |
+| Rollett K, 0.1 to 10 GHz (lna_sp) | 1 min | 12.7 | 20.3 | 13.5 | 13.4 | 9.1 |
+| Reverse isolation, dB (lna_sp, stretch) | 30 min | 41.6 | 43.7 | 41.4 | 43.3 | 40.9 |
+| Whole circuit, gain at 2.44 GHz in transient, dB (top) | 18 min | 22.87 | 22.09 | 22.53 | 21.57 | 22.03 |
+| Self-test at the design's gain, samples passing (selftest) | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
+| Self-test with the gain shunted to 17.5 dB, samples passing | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
+| Self-test with the gain shunted to 14.5 dB, samples passing | none pass | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
+| Self-test with the bias cell held off, samples passing | none pass | 0 of 4 | | | | 0 of 4 |
+| Self-test without the tone, samples passing | none pass | 0 of 4 | | | | 0 of 4 |
+
+| Row | Limit | Figure | Conditions |
+|---|---|---|---|
+| Power (power) | 11 mW max | 8.11 mW | tt, 1.2 V, 27 C, self-test off |
+| Start-up (startup) | 2 us max | 0.72, 0.92, 0.55 us | tt, ss_cold, ff_cold at 1.08 V and -40 C, worse of the 200 ns and 1 ms ramps |
+| Noise figure at tt (stretch) | 2.8 dB max | 1.39 dB | tt |
+
+The rows of the Verilog-A model (IIP3 and the model's agreement with the
+transistors), the sequencer's own testbench, its reset test and its OpenROAD flow
+are not built yet. They, the layouts and the planted faults that wait for them stand
+in `signoff/pending`, so the run ends in SIGNOFF OPEN.
 
 ## Use
 
