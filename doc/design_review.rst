@@ -24,9 +24,12 @@ the design, and the last column names the test or run that covers it today.
      - The attenuator ends in a shunt leg of about 5 ohm and the series switch is at
        most 2.5 ohm, so rfin is driven from about 7 ohm and the level follows an rppd
        ratio. The switch's off capacitance is part of the input match.
-     - ``make threshold`` (no mismatch, held to 16.0 +- 0.4 dB), then the rows
+     - ``make threshold`` (no mismatch, target 16.0 +- 0.4 dB), then the rows
        selftest_design_gain, selftest_gain_17p5 and selftest_gain_14p5 with 8
-       samples at 5 corners.
+       samples at 5 corners, all met. The threshold search gave 16.03 dB at tt,
+       16.47 at ss_cold, 16.38 at ss_hot, 15.73 at ff_cold and 15.65 at ff_hot, so
+       ss_cold and ff_hot lie outside the target, and the spread is on the
+       pending list.
    * - R2
      - ngspice holds the source resistor at the corner temperature. At 85 C a true
        3.5 dB reads 3.0 dB, and at -40 C it reads high.
@@ -42,8 +45,11 @@ the design, and the last column names the test or run that covers it today.
      - Both transients start from a settled operating point with about 300 ns of
        RF, tmax a fortieth of a period and only measured nodes saved. Circuit faults
        aim at short benches.
-     - Measured CPU time of one top and one selftest run, and the wall time of a
-       whole CI run, in the datasheet.
+     - Measured: one top run took 76 s of CPU at tt and 65 s at ss_hot, one
+       selftest run with its shunt search 54 s at both, and a whole ``.ci/run`` in
+       a clean clone 1144 s of wall time on 8 cores. The self-test's shunt search
+       runs in small decks of its own, because the co-simulated sequencer cannot
+       be reset.
    * - R4
      - The model's gain was copied from the transistor AC gain and then compared
        with it, so the agreement row read 0.0 dB for any slip.

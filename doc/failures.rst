@@ -77,3 +77,12 @@ to the verdict it held, which gave an offset that flipped with every decision. E
 inverters now sit between the StrongARM and a NAND latch. A larger filter capacitor
 against the comparator's kickback was tried too, and dropped, because on the
 detector's 125 kohm node it slowed the first pole to about 280 ns.
+
+Self-test threshold still spreads over corners
+----------------------------------------------
+
+After the tracking switch, the shared detector gate and the comparator changes, the
+no-mismatch threshold lies at 16.03 dB at tt, 16.47 at ss_cold, 16.38 at ss_hot, 15.73
+at ff_cold and 15.65 at ff_hot. The spread of 0.82 dB is twice the systematic budget.
+The switch block's own ratio moves by 0.24 dB with an ideal 25 ohm load. Where the
+rest comes from has not been traced. It is open, and listed in the pending list.

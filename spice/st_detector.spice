@@ -13,7 +13,7 @@ xcg gate vdd cap_cmim w=26u l=26u ; 1 pf, 50 ns with xrg, spent at power-up only
 
 * detector, input coupled to the source
 xcin in src cap_cmim w=16.3u l=16.3u ; 0.4 pf, 85 % of the input reaches the source
-xrsrc vdd src vss rppd w=1u l=30.7u b=0 ; 8 kohm, gms*r near 0.6, twin of the replica's
+xrsrc vdd src vss rppd w=1u l=30.7u b=0 ; 8 kohm, gms*r near 0.6, five times the replica's 1.6 kohm at a fifth of its current
 xmdet rect gate src vdd sg13_lv_pmos w=40u l=1u ng=8 as=10p ad=12.5p ps=4u pd=15u ; 40 um2 for 0.35 mV vt sigma, 2 uA in weak inversion
 
 * load and filter

@@ -101,6 +101,16 @@ transistors), the sequencer's own testbench, its reset test and its OpenROAD flo
 are not built yet. They, the layouts and the planted faults that wait for them stand
 in `signoff/pending`, so the run ends in SIGNOFF OPEN.
 
+## Simulation cost
+
+One whole-circuit transient (bench top, 412 ns of RF with the sequencer in
+d_cosim) took 76 s of CPU at tt and 65 s at ss_hot. One self-test run with the
+shunt search at 17.5 dB took 54 s at tt and at ss_hot. These are user times of
+single runs made while eight other simulations shared the 8 cores. A whole
+`.ci/run` in a clean clone took 1144 s of wall time on 8 cores, of which the
+sign-off run's rows took 1117 s. Five threshold searches shared the machine during
+its first minutes.
+
 ## Use
 
 Two commands set maavik up on a fresh machine and run it. The first runs the
