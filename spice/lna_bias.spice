@@ -25,7 +25,7 @@ xw5 ibias_lna vss cparasitic c=20f ; run toward the lna replica
 * detector gate line
 * a replica of the detectors at five times their width and current sets their common gate
 xm6 ibias_det ngate vss vss sg13_lv_nmos w=2.2u l=1u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u ; 10 uA, a fifth of xm1 plus narrow-width loss
-xm7 ibias_det ibias_det srep vdd sg13_lv_pmos w=200u l=1u ng=40 as=50p ad=50p ps=210u pd=205u ; five detector devices, 2 uA each
+xm7 ibias_det ibias_det srep vdd sg13_lv_pmos w=200u l=1u ng=40 as=39.5p ad=38p ps=226u pd=215u ; five detector devices, 2 uA each
 xr7 vdd srep vss rppd w=5u l=30.7u b=0 ; 1.6 kohm, five of the detectors' 8 kohm source resistors
 xw6 ibias_det vss cparasitic c=10f ; local part of the detector line
 

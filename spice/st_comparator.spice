@@ -2,8 +2,8 @@
 .subckt st_comparator vdd vss inp inn clk out
 
 * clock
-xmckp clkb clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=2p ad=1p ps=6u pd=1u ; drives tail and four resets
-xmckn clkb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=1p ad=1p ps=3u pd=3u ; mid-rail trip
+xmckp clkb clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; drives tail and four resets
+xmckn clkb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; mid-rail trip
 
 * strongarm, evaluates while clk is high
 xmtail tail clkb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u ; tail switch, sized with the pair
@@ -13,10 +13,10 @@ xmlp outn outp nodep vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.
 xmlq outp outn nodeq vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; matched to xmlp
 xmln outn outp vss vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; cross-coupled nmos, 1 um2
 xmlm outp outn vss vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; matched to xmln
-xmrp nodep clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; reset low
-xmrq nodeq clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; reset low
-xmro outn clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; reset low
-xmrr outp clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; reset low
+xmrp nodep clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reset low
+xmrq nodeq clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reset low
+xmro outn clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reset low
+xmrr outp clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; reset low
 
 * sr latch behind inverters
 * the inverters give both strongarm outputs the same load whatever the latch holds, because
@@ -35,10 +35,10 @@ xmr3 latqb outnb r1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xmr4 r1 latq vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; nand2 series nmos
 
 * output buffer
-xmo1p outb latq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; first stage
-xmo1n outb latq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.25p ad=0.25p ps=2u pd=2u ; first stage
-xmo2p out outb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=1p ad=1p ps=3u pd=3u ; drives a logic input
-xmo2n out outb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; drives a logic input
+xmo1p outb latq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; first stage
+xmo1n outb latq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; first stage
+xmo2p out outb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives a logic input
+xmo2n out outb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives a logic input
 
 * wire loads
 xw1 nodep vss cparasitic c=2f

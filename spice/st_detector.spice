@@ -2,7 +2,9 @@
 .subckt st_detector vdd vss in out en ibias
 
 * enable
-xmpu gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.5p ad=0.5p ps=3u pd=3u ; pulls the detector gate to vdd while off
+* holding one detector off also pulls the shared gate line through xrg, so both enables
+* must be driven together
+xmpu gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls the detector gate to vdd while off
 
 * gate from the shared bias line
 * both detectors take their gate from one replica in lna_bias, so no mirror of their own
@@ -14,7 +16,7 @@ xcg gate vdd cap_cmim w=26u l=26u ; 1 pf, 50 ns with xrg, spent at power-up only
 * detector, input coupled to the source
 xcin in src cap_cmim w=16.3u l=16.3u ; 0.4 pf, 85 % of the input reaches the source
 xrsrc vdd src vss rppd w=1u l=30.7u b=0 ; 8 kohm, gms*r near 0.6, five times the replica's 1.6 kohm at a fifth of its current
-xmdet rect gate src vdd sg13_lv_pmos w=40u l=1u ng=8 as=10p ad=12.5p ps=4u pd=15u ; 40 um2 for 0.35 mV vt sigma, 2 uA in weak inversion
+xmdet rect gate src vdd sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u ; 40 um2 for 0.35 mV vt sigma, 2 uA in weak inversion
 
 * load and filter
 xrload rect vss vss rppd w=0.5u l=241u b=0 ; 125 kohm, 0.25 V quiescent at 2 uA

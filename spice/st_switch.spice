@@ -2,18 +2,18 @@
 .subckt st_switch vdd vss tone rfin ref en
 
 * gate drive
-xmi1p enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=2p ad=1p ps=6u pd=1u ; drives shunt gate and second stage
-xmi1n enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=1p ad=1p ps=3u pd=3u ; half the pmos width for a mid-rail trip
-xmi2p ens enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=6p ad=4p ps=11u pd=2u ; 0.8 pf series gate in about 1 ns
-xmi2n ens enb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=4p ad=2p ps=10u pd=1u ; pull-down of series gate
+xmi1p enb en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; drives shunt gate and second stage
+xmi1n enb en vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the pmos width for a mid-rail trip
+xmi2p ens enb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u ; 0.8 pf series gate in about 1 ns
+xmi2n ens enb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; pull-down of series gate
 
 * attenuator, unit rppd 2u x 2u (294 ohm) everywhere so every ratio is a unit count
 xrser tone att vss rppd w=2u l=2u b=0 m=6 ; series leg, 49 ohm
 xrsh att vss vss rppd w=2u l=2u b=0 m=64 ; shunt leg, 4.6 ohm stiff source for rfin
 
 * series and shunt switches
-xmser rfin ens att vss sg13_lv_nmos w=400u l=0.13u ng=100 as=102p ad=100p ps=59u pd=50u ; 1.9 ohm on at ss_cold, 0.27 pf off, rfin on the inner strips
-xmsh att enb vss vss sg13_lv_nmos w=200u l=0.13u ng=50 as=52p ad=50p ps=34u pd=25u ; about 3 ohm to vss while off
+xmser rfin ens att vss sg13_lv_nmos w=400u l=0.13u ng=100 as=77.2p ad=76p ps=447u pd=438u ; 1.9 ohm on at ss_cold, 0.27 pf off, rfin on the inner strips
+xmsh att enb vss vss sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=228u pd=219u ; about 3 ohm to vss while off
 
 * reference divider, 98 ohm under 132 ohm with the tracking switch
 * the divider's top leg holds a switch of the series switch's type, always on, at 7.4 times
