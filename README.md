@@ -78,12 +78,12 @@ are the worst point from 2.400 to 2.4835 GHz.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Gain, dB (lna_ac) | 18 min | 22.50 | 21.85 | 22.27 | 20.81 | 21.25 |
-| Noise figure, dB (lna_noise) | 3.5 max | 1.39 | 1.36 | 1.74 | 1.06 | 1.45 |
-| S11, dB (lna_sp) | -8 max | -26.3 | -20.5 | -24.8 | -20.1 | -16.6 |
+| Gain, dB (lna_ac) | 18 min | 22.49 | 21.86 | 22.27 | 20.81 | 21.24 |
+| Noise figure, dB (lna_noise) | 3.5 max | 1.39 | 1.35 | 1.74 | 1.06 | 1.44 |
+| S11, dB (lna_sp) | -8 max | -28.0 | -19.9 | -23.5 | -20.7 | -17.0 |
 | Rollett K, 0.1 to 10 GHz (lna_sp) | 1 min | 12.7 | 20.3 | 13.5 | 13.4 | 9.1 |
 | Reverse isolation, dB (lna_sp, stretch) | 30 min | 41.6 | 43.7 | 41.4 | 43.3 | 40.9 |
-| Whole circuit, gain at 2.44 GHz in transient, dB (top) | 18 min | 22.87 | 22.09 | 22.53 | 21.57 | 22.03 |
+| Whole circuit, gain at 2.44 GHz in transient, dB (top) | 18 min | 22.87 | 22.09 | 22.53 | 21.56 | 22.03 |
 | Self-test at the design's gain, samples passing (selftest) | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
 | Self-test with the gain shunted to 17.5 dB, samples passing | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
 | Self-test with the gain shunted to 14.5 dB, samples passing | none pass | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
@@ -108,8 +108,9 @@ d_cosim) took 76 s of CPU at tt and 65 s at ss_hot. One self-test run with the
 shunt search at 17.5 dB took 54 s at tt and at ss_hot. These are user times of
 single runs made while eight other simulations shared the 8 cores. A whole
 `.ci/run` in a clean clone took 1144 s of wall time on 8 cores, of which the
-sign-off run's rows took 1117 s. Five threshold searches shared the machine during
-its first minutes.
+sign-off run's rows took 1117 s, with five threshold searches sharing the machine
+in its first minutes. The run of the present revision took 1490 s while those
+searches ran beside it throughout.
 
 ## Use
 
