@@ -2,7 +2,8 @@ lna_ac: gain from the matched antenna port to the mixer terminals
 .include spice/maavik_top.spice
 .include benches/receive_load.inc
 
-vdd vdd 0 {vdd}
+vdd vdd_pin 0 {vdd}
+.include benches/supply.inc
 vant ant 0 dc 0 ac 1
 rant ant rfin 50
 

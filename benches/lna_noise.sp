@@ -3,7 +3,8 @@ lna_noise: noise figure with the self-test switch off
 .include benches/receive_load.inc
 
 * the source resistor is noiseless, its own share is taken at 290 K in the post script
-vdd vdd 0 {vdd}
+vdd vdd_pin 0 {vdd}
+.include benches/supply.inc
 vant ant 0 dc 0 ac 1
 rant ant rfin 50 noisy=0
 

@@ -4,7 +4,8 @@ lna_sp: input match, reverse isolation and Rollett K
 
 * port 2 sees the mixer terminals through a dc block, and is cut off for the match run
 .param cport=100p
-vdd vdd 0 {vdd}
+vdd vdd_pin 0 {vdd}
+.include benches/supply.inc
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 port2 0 dc 0 ac 0 portnum 2 z0 500
 cblock rfout port2 {cport}
@@ -14,6 +15,12 @@ sp dec 40 0.1g 10g
 let delta = s_1_1*s_2_2 - s_1_2*s_2_1
 let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2) / (2*mag(s_1_2*s_2_1))
 meas sp k_min min rollett from=0.1e9 to=10e9
+
+* edwards-sinsky mu, which alone proves unconditional stability
+let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - delta*conj(s_1_1)) + mag(s_1_2*s_2_1))
+meas sp mu_min min mu from=0.1e9 to=10e9
+let delta_mag = mag(delta)
+meas sp delta_max max delta_mag from=0.1e9 to=10e9
 
 sp lin 35 2.4g 2.4835g
 let s12_db = db(s_1_2)

@@ -27,7 +27,8 @@ def preamble(title, defect):
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
         f'.include "{STDCELLS}"',
         f'.include "{ROOT}/spice/maavik_top.spice"',
-        "vdd vdd 0 {vdd}",
+        "vdd vdd_pin 0 {vdd}",
+        (ROOT / "benches/supply.inc").read_text(),
         DEFECTS[defect],
     ])
 

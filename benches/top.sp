@@ -2,7 +2,8 @@ top: whole circuit in transient, receive gain and then one self-test command
 .include spice/maavik_top.spice
 .include benches/tester.inc
 
-vdd vdd 0 {vdd}
+vdd vdd_pin 0 {vdd}
+.include benches/supply.inc
 .param frame=50n
 .param tone_peak=0.3
 

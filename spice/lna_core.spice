@@ -12,12 +12,24 @@ xrb ibias gate vss rppd w=0.5u l=38u b=0  ; 20 kohm, its noise stays off the gat
 * input device and cascode
 xm1 mid gate src vss sg13_lv_nmos w=414u l=0.13u ng=138 as=79.6p ad=78.7p ps=473u pd=466.4u  ; gmid sweep: 6.5 ma at 15.7 ua/um, gm/id 11, ft 23 ghz
 xcgs gate src cap_cmim w=14u l=14u  ; 0.29 pf pad, cgs,total about 1 pf
-xm2 out vdd mid vss sg13_lv_nmos w=195u l=0.13u ng=65 as=37.5p ad=37.5p ps=223u pd=223u  ; gmid sweep: 33 ua/um, ft 36 ghz, half of m1's drain load
+xm2 out casc mid vss sg13_lv_nmos w=195u l=0.13u ng=65 as=37.5p ad=37.5p ps=223u pd=223u  ; gmid sweep: 33 ua/um, ft 36 ghz, half of m1's drain load
 
-* tank capacitor
+* cascode gate, held to vss at rf so that supply ripple does not reach the cascode
+xrc vdd casc vss rppd w=0.5u l=3.8u b=0  ; 2 kohm, 40 mhz corner with xcc
+xcc casc vss cap_cmim w=36u l=36u  ; 1.9 pf
+
+* supply decoupling
+* the series resistor damps the resonance with the 1 nh bond wire to a q near 1, because an
+* undamped bank gave an 8 db gain peak at 0.9 ghz; the tank returns little rf current to vdd
+xcd1 vdd dmp cap_cmim w=80u l=80u  ; 9.7 pf each, 29 pf bank
+xcd2 vdd dmp cap_cmim w=80u l=80u
+xcd3 vdd dmp cap_cmim w=80u l=80u
+xrd dmp vss vss rppd w=50u l=1u b=0  ; 6.6 ohm, sqrt(1 nh / 29 pf) = 5.9 ohm
+
+* tank capacitor, across the tank inductor so that the tank current circulates on chip
 * the tank is set to 2.53 ghz because the input network tilts the gain downwards,
 * which puts the gain peak at 2.47 ghz
-xct out vss cap_cmim w=32u l=32u  ; 1.54 pf with tank_ind and the load
+xct out vdd cap_cmim w=32u l=32u  ; 1.54 pf with tank_ind and the load
 
 * wire loads
 xwg gate vss cparasitic c=15f
@@ -25,4 +37,5 @@ xwi gate_in vss cparasitic c=10f
 xws src vss cparasitic c=15f
 xwm mid vss cparasitic c=5f
 xwo out vss cparasitic c=20f
+xwc casc vss cparasitic c=10f
 .ends
