@@ -5,14 +5,24 @@ BENCH ?= lna_ac
 CORES ?= $(shell nproc)
 
 SEQUENCER_VVP := build/rtl/st_sequencer.vvp
+LAYOUT_CELLS := lna_core lna_bias st_switch
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: all build rtl test signoff sim threshold gmid clean
+.PHONY: all build rtl layout layout_png test signoff sim threshold gmid mismatch_300 clean
 
 all: build test signoff
 
 build: rtl
 
 rtl: $(SEQUENCER_VVP)
+
+# one drawing script a block, each writing build/layout/CELL.gds
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py
+	mkdir -p $(dir $@)
+	klayout -zz -r $< -rd output=$@
 
 $(SEQUENCER_VVP): rtl/st_sequencer.sv rtl/st_sequencer_cosim.sv
 	mkdir -p $(dir $@)
@@ -40,3 +50,13 @@ gmid:
 
 clean:
 	rm -rf build spec
+
+# pictures of the drawn blocks, doc/CELL_layout.png
+layout_png: layout
+	for cell in $(LAYOUT_CELLS); do $(PYTHON) layout/picture.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+# 300 mismatch samples at the tightest corner of each self-test row, then their margins in dB
+mismatch_300: build
+	signoff sim benches/mismatch.toml selftest -j $(CORES) --out build/mismatch
+	$(PYTHON) -m maavik.mismatch build/mismatch/spec/selftest --corner ss_cold --target 17.5 --expect pass
+	$(PYTHON) -m maavik.mismatch build/mismatch/spec/selftest --corner ff_hot --target 14.5 --expect fail

@@ -8,6 +8,13 @@ vant ant 0 dc 0 ac 1
 rant ant rfin 50
 
 .control
+* m1's transconductance as the drain current that reaches the tank per gate-source volt,
+* because an extracted core's devices carry other names
+ac lin 1 1meg 1meg
+let m1_gm = mag(l.xdut.xtank.ll#branch / (v(xdut.xcore.gate) - v(xdut.src)))
+let m1_gm_ms = m1_gm*1e3
+print m1_gm_ms
+
 ac lin 35 2.4g 2.4835g
 let gain = vdb(rfout) - vdb(rfin)
 meas ac gain_min_db min gain from=2.4e9 to=2.4835e9

@@ -14,8 +14,9 @@ CHECK = "@n.xdut.xcore.xm1.nsg13_lv_nmos[ids]"
 NO_DEFECT, DEAD_BIAS, NO_TONE = 0, 1, 2
 DEFECTS = {
     NO_DEFECT: "",
-    # the bias loop held in its zero-current state, as an unstarted or broken cell leaves it
-    DEAD_BIAS: "vdead_pgate xdut.xbias.pgate vdd 0\nvdead_ngate xdut.xbias.ngate 0 0\n",
+    # both bias loops held in their zero-current state, as an unstarted or broken cell leaves them
+    DEAD_BIAS: "vdead_pgate xdut.xbias.pgate vdd 0\nvdead_ngate xdut.xbias.ngate 0 0\n"
+               "vdead_pdet xdut.xbias.pdet vdd 0\nvdead_ndet xdut.xbias.ndet 0 0\n",
     NO_TONE: "",
 }
 

@@ -3,6 +3,8 @@ startup: bias start-up from a 200 ns and a 1 ms supply ramp
 .include benches/receive_load.inc
 
 * the dc value is the conducting operating point that sets the 5% band
+* the lna current is read in the tank inductor, the one element on its path that no
+* extraction renames
 .param ramp=200n
 vdd vdd_pin 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 .include benches/supply.inc
@@ -11,27 +13,19 @@ rant ant rfin 50
 
 .control
 op
-let iref = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
+let iref = @l.xdut.xtank.ll[i]
 print iref > reference.txt
 
-save v(vdd_pin) @n.xdut.xcore.xm1.nsg13_lv_nmos[ids] @n.xdut.xbias.xm10.nsg13_lv_nmos[ids]
+save v(vdd_pin) @l.xdut.xtank.ll[i]
 tran 1n 4u uic
-let ilna = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
+let ilna = @l.xdut.xtank.ll[i]
 wrdata ramp_fast.txt v(vdd_pin) ilna
-let last = length(time) - 1
-let ibranch = @n.xdut.xbias.xm10.nsg13_lv_nmos[ids]
-let startup_branch_fast_na = ibranch[last]*1e9
-print startup_branch_fast_na
 
 alterparam ramp=1m
 reset
-save v(vdd_pin) @n.xdut.xcore.xm1.nsg13_lv_nmos[ids] @n.xdut.xbias.xm10.nsg13_lv_nmos[ids]
+save v(vdd_pin) @l.xdut.xtank.ll[i]
 tran 200n 1.004m uic
-let ilna = @n.xdut.xcore.xm1.nsg13_lv_nmos[ids]
+let ilna = @l.xdut.xtank.ll[i]
 wrdata ramp_slow.txt v(vdd_pin) ilna
-let last = length(time) - 1
-let ibranch = @n.xdut.xbias.xm10.nsg13_lv_nmos[ids]
-let startup_branch_slow_na = ibranch[last]*1e9
-print startup_branch_slow_na
 .endc
 .end
