@@ -5,15 +5,15 @@ BENCH ?= lna_ac
 CORES ?= $(shell nproc)
 
 SEQUENCER_VVP := build/rtl/st_sequencer.vvp
-LAYOUT_CELLS := lna_core lna_bias st_switch
+LAYOUT_CELLS := lna_core
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all build rtl layout layout_png test signoff sim threshold gmid mismatch_300 clean
+.PHONY: all build rtl layout extracted layout_png test signoff sim threshold gmid mismatch_300 clean
 
 all: build test signoff
 
-build: rtl
+build: rtl layout extracted
 
 rtl: $(SEQUENCER_VVP)
 
@@ -23,6 +23,13 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py
 	mkdir -p $(dir $@)
 	klayout -zz -r $< -rd output=$@
+
+# extracted netlists with each device's fingers merged, which the whole-circuit rows simulate
+extracted: $(LAYOUT_CELLS:%=build/extracted/%_merged.spice)
+
+build/extracted/%_merged.spice: build/layout/%.gds spice/%.spice signoff/%.toml maavik/fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) -m maavik.fingers build/extracted/$*.spice $@
 
 $(SEQUENCER_VVP): rtl/st_sequencer.sv rtl/st_sequencer_cosim.sv
 	mkdir -p $(dir $@)

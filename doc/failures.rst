@@ -86,3 +86,57 @@ no-mismatch threshold lies at 16.03 dB at tt, 16.47 at ss_cold, 16.38 at ss_hot,
 at ff_cold and 15.65 at ff_hot. The spread of 0.82 dB is twice the systematic budget.
 The switch block's own ratio moves by 0.24 dB with an ideal 25 ohm load. Where the
 rest comes from has not been traced. It is open, and listed in the pending list.
+
+Supply resonance of the first decoupling bank
+---------------------------------------------
+
+With the bond wire of the supply model in every bench, the gain at tt fell from 22.5 to
+14.1 dB, because the tank's RF current and the cascode gate both returned through it.
+An undamped 29 pF MIM bank restored the in-band gain but resonated with the 1 nH wire
+near 0.9 GHz, where it left an 8 dB gain peak. The bank now sits in series with 6.6 ohm
+of rppd, close to sqrt(L/C), and the gain from 0.1 to 10 GHz has no peak.
+
+Bias cell of the input device's own kind
+----------------------------------------
+
+Building the beta multiplier from short devices like M1 brought several failures before
+it held M1's gm within 10% over corners.
+
+- The replica's cascode was first biased through a series resistor with its gate taken
+  from ibias. M1 was left with about 0.2 V of Vds and the output PMOS reached triode at
+  ss_cold, where the operating point failed every stepping method. The cascode gate is
+  now clamped from vdd by a diode of M2's kind on one of M1's kind, and the replica is
+  diode-connected through its cascode.
+- The diode and current-source legs of the PMOS mirror sat at different Vsd, which moved
+  the ratio and took gm to -13% at ss_hot. All three legs are cascoded to one Vsd.
+- The PMOS cascode gate was first biased from the loop's own current, so with the loop
+  off the cascodes were off too. That made a nearly stable low state and a start-up of
+  1.1 to 1.7 us. The gate is now biased from the clamp voltage.
+- An NMOS injector with its gate on the clamp node could not lift the loop's gate past
+  the clamp voltage less a threshold, and ss_cold took 1.68 us. A PMOS injector switched
+  by a sense node replaced it.
+- A long-channel pull-down on the sense node drew 67 to 203 nA in operation, because the
+  long device's threshold is lower than expected. The hold device's source now sits on
+  the loop's gate node, so it switches itself off once the loop runs.
+- A loop of M1's kind follows another current law over corners than the long-channel
+  loop for which the detectors' gate line was set, so ibias_det could not be derived
+  from it. The long-channel loop is kept for the detector line.
+- Long rppd bars alone spread gm by 10.4 to 11% over process. R1 is made of short bars,
+  whose head resistance spreads less.
+- With the new loop, cutting the start-up branch no longer stops it: the loop starts from
+  leakage, in 1.68 us at ss_cold. The planted start-up fault is now a miswired hold device
+  that shunts the loop's gate node to vss.
+
+Drawing lna_core
+----------------
+
+- LVS reported vss and src shorted through the substrate net. The Metal5 plate of xcgs is
+  the MIM's width plus 0.6 um on each side, and it touched the ground strap's Metal5 tab.
+  A net trace on the GDS found the joined shape, and the strap was moved.
+- The kit's via stack draws wider metal than its cut count suggests in large arrays,
+  which gave M3.b spacing errors. Stacks are now sized from the instance's bounding box.
+- The decoupling bank was first netlisted as three 80 um squares, over the 5625 um2 that
+  one MIM may cover (MIM.g). It is four 103.65 by 46.31 um caps of the same total area.
+- Gaps between MIM plates, the out stack beside the tank capacitor and xrd beside its tap
+  row gave TM1.b, M5.f and pSD.b errors in the first full drawing. The gaps are filled
+  with TopMetal1 of the same net and the shapes moved apart.
