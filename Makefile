@@ -5,7 +5,7 @@ BENCH ?= lna_ac
 CORES ?= $(shell nproc)
 
 SEQUENCER_VVP := build/rtl/st_sequencer.vvp
-LAYOUT_CELLS := lna_core
+LAYOUT_CELLS := lna_core lna_bias
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 

@@ -140,3 +140,24 @@ Drawing lna_core
 - Gaps between MIM plates, the out stack beside the tank capacitor and xrd beside its tap
   row gave TM1.b, M5.f and pSD.b errors in the first full drawing. The gaps are filled
   with TopMetal1 of the same net and the shapes moved apart.
+
+Drawing lna_bias
+----------------
+
+- Neighbouring PMOS PCells' own pSD left 0.24 um slivers (pSD.b). One pSD rectangle now
+  covers the whole PMOS area.
+- The three mirror-leg buses on Metal2 at 0.6 um pitch left 0.2 um gaps (M2.b). The pitch
+  is now 0.65 um.
+- A via stack centred on a 0.615 um rppd head landed off the 5 nm grid. The stack helper
+  snaps its centre to the grid.
+- xm6's gate bar was first drawn with the pair's finger count and ran into xr21. xm6 has
+  its own bar.
+- Salicide-block gaps of 0.385 and 0.4 um between resistor bars broke Sal.b (0.42 um).
+  The bars and rows were moved apart.
+- xm26's narrow strips and xm25's gate pad were under the least Metal1 area (M1.d), and
+  each got a pad.
+- LVS found pdet shorted to vdd, because xc21's Metal5 plate overlapped the Metal5 of the
+  vdd stack on the ring. The capacitor moved 1.1 um.
+- With the wire loads removed, the schematic's bias cell started 1 to 2 us after the fast
+  ramp at ss_cold, while the drawn cell, with about 11 fF on its sense node, started at
+  once. The start-up rested on parasitic capacitance.

@@ -29,20 +29,15 @@ xm13 ngate pcasc pleft vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p 
 xm4 pright pgate vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; matched to xm3
 xm14 pgate pcasc pright vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; matched to xm3, low-voltage diode with xm4
 xc1 vdd pgate cap_cmim w=15u l=15u ; 0.34 pf, ties pgate to vdd against supply steps
-xw1 pgate vss cparasitic c=20f ; gate line to xm3, xm4, xm5, xm8
-xw2 ngate vss cparasitic c=15f ; gate line to xm1, xm2
-xw3 nsrc vss cparasitic c=5f ; short strap to r1
 
 * pmos cascode gate, 0.2 v of vsd for the mirror legs
 xm15 pcasc ncasc vss vss sg13_lv_nmos w=1u l=4.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 18 ua from the clamp voltage, so that it needs no start-up
 xm16 pcasc pcasc pdrop vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; density of xm13
 xr3 vdd pdrop vss rppd w=0.5u l=13u b=0 ; 6.7 kohm
-xw7 pcasc vss cparasitic c=15f ; gate line to xm13, xm14, xm17
 
 * lna output
 xm5 pout pgate vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; 1:1 with xm3, the replica is a copy of xm1
 xm17 ibias_lna pcasc pout vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=26.72p ad=24.32p ps=150.7u pd=134.1u ; matched to xm13
-xw5 ibias_lna vss cparasitic c=20f ; run toward the lna replica
 
 * detector loop
 * a separate beta multiplier of long devices, because the detectors are sized for this loop's
@@ -53,16 +48,12 @@ xr21 ndsrc vss vss rppd w=1u l=7.6u b=0 ; about 2 kohm, 50 ua per branch at tt
 xm23 ndet pdet vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 50 ua at low overdrive for headroom at ss_cold
 xm24 pdet pdet vdd vdd sg13_lv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; matched to xm23
 xc21 vdd pdet cap_cmim w=15u l=15u ; 0.34 pf, ties pdet to vdd against supply steps
-xw21 pdet vss cparasitic c=15f ; gate line to xm23, xm24, xm25
-xw22 ndet vss cparasitic c=15f ; gate line to xm22, xm6
-xw23 ndsrc vss cparasitic c=5f ; short strap to xr21
 
 * detector gate line
 * a replica of the detectors at five times their width and current sets their common gate
 xm6 ibias_det ndet vss vss sg13_lv_nmos w=2.2u l=1u ng=1 as=0.748p ad=0.748p ps=5.08u pd=5.08u ; 10 ua, a fifth of xm21 plus narrow-width loss
 xm7 ibias_det ibias_det srep vdd sg13_lv_pmos w=200u l=1u ng=40 as=39.5p ad=38p ps=226u pd=215u ; five detector devices, 2 ua each
 xr7 vdd srep vss rppd w=5u l=30.7u b=0 ; 1.6 kohm, five of the detectors' 8 kohm source resistors
-xw6 ibias_det vss cparasitic c=10f ; local part of the detector line
 
 * start-up
 * xm9 holds sense at ngate while the loop is off, so xm10 injects. once the loop runs, xm8 lifts
@@ -71,9 +62,7 @@ xw6 ibias_det vss cparasitic c=10f ; local part of the detector line
 xm8 sense pgate vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.7 ua copy of the loop, far above xm9's leakage
 xm9 sense nclamp ngate vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on while ngate is below the clamp's lower diode
 xm10 ngate sense vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 3 ua into ngate at 1.08 v
-xw4 sense vss cparasitic c=3f ; local node
 xm25 dsense pdet vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.2 ua copy of the detector loop
 xm26 dsense nclamp ndet vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, ndet runs close to nclamp
 xm27 ndet dsense vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 3 ua into ndet at 1.08 v
-xw24 dsense vss cparasitic c=3f ; local node
 .ends
