@@ -5,7 +5,7 @@ BENCH ?= lna_ac
 CORES ?= $(shell nproc)
 
 SEQUENCER_VVP := build/rtl/st_sequencer.vvp
-LAYOUT_CELLS := lna_core lna_bias
+LAYOUT_CELLS := lna_core lna_bias st_switch
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
@@ -46,9 +46,13 @@ signoff: build
 sim: build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the gain at which the self-test verdict flips, mismatch off
+# the gain at which the self-test verdict flips, mismatch off, e.g.
+# make threshold CORNER=ff_hot TESTER_MHZ=25 ANTENNA=open THRESHOLD_OUT=build/mine
+TESTER_MHZ ?= 100
+ANTENNA ?= 50
+THRESHOLD_OUT ?= build/threshold
 threshold: build
-	$(PYTHON) -m maavik.threshold --corner $(CORNER)
+	$(PYTHON) -m maavik.threshold --corner $(CORNER) --tester-mhz $(TESTER_MHZ) --antenna $(ANTENNA) --out $(THRESHOLD_OUT)
 
 # gm/ID and fT of the input device against current density, into doc/gmid.csv and doc/gmid.png
 gmid:

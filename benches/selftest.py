@@ -8,7 +8,8 @@ from maavik import ngspice, shunt_search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-CHECK = "@n.xdut.xcore.xm1.nsg13_lv_nmos[ids]"
+# m1's drain current, read in the tank inductor because the extracted core renames its devices
+CHECK = "l.xdut.xtank.ll#branch"
 
 # die defects that the self-test must report as a fail, by the code in parameter defect
 NO_DEFECT, DEAD_BIAS, NO_TONE = 0, 1, 2
@@ -63,18 +64,23 @@ def ac_gain(folder, length, defect, step):
     return ngspice.need(ngspice.run(deck, folder, f"search{step}"), "gain_db", "check_current")
 
 
-def verdict(folder, length, defect):
+def verdict(folder, length, defect, period, antenna_open):
     tester = (ROOT / "benches/tester.inc").read_text().replace("$ROOT", str(ROOT))
     tone_peak = 0 if defect == NO_TONE else 0.3
     deck = preamble("selftest verdict", defect) + tester + "\n".join([
+        "* trapezoidal steps, because gear at 40 steps a period shifts the lna's resonances and read its",
+        "* gain up to 0.4 db away from the ac gain that the shunt search sets",
+        ".option method=trap",
         ".param frame=0",
+        f".param tester_period={period:.6g}",
         f".param tone_peak={tone_peak}",
         shunt_line(length),
         "vant ant 0 dc 0",
-        "rant ant rfin 50",
+        # an open port keeps a gigaohm so that rfin still has a dc path
+        f"rant ant rfin {'1g' if antenna_open else '50'}",
         ".control",
         f"save v(cmp_clk) v(pass_out) v(done_out) v(vdd) v(xdut.det_lna) v(xdut.det_ref) {CHECK}",
-        "tran 10p 362n 0 10.25p",
+        "tran 10p $&tester_end 0 10.25p",
         f"let check_trace = {CHECK}",
         "let check_current = check_trace[0]",
         "let detector_difference = v(xdut.det_lna) - v(xdut.det_ref)",
@@ -84,8 +90,8 @@ def verdict(folder, length, defect):
         "meas tran difference_v find detector_difference at=$&t_strobe",
         "let cmp_check_mv = check_v*1e3",
         "let cmp_difference_mv = difference_v*1e3",
-        "meas tran pass_v find v(pass_out) at=360n",
-        "meas tran done_v find v(done_out) at=360n",
+        "meas tran pass_v find v(pass_out) at=$&tester_verdict",
+        "meas tran done_v find v(done_out) at=$&tester_verdict",
         "let pass = pass_v gt 0.5*v(vdd)[0]",
         "let done = done_v gt 0.5*v(vdd)[0]",
         "print check_current cmp_check_mv cmp_difference_mv pass done",
@@ -97,13 +103,27 @@ def verdict(folder, length, defect):
     return ngspice.need(ngspice.run(deck, folder, "verdict"), *names)
 
 
+def setting(name, default):
+    text = os.environ.get(f"SIGNOFF_{name.upper()}", str(default))
+    try:
+        return float(text)
+    except ValueError:
+        raise ngspice.SimulationError(f"parameter {name} is {text!r}, not a number") from None
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    target = float(os.environ.get("SIGNOFF_TARGET_GAIN_DB", "0"))
-    code = float(os.environ.get("SIGNOFF_DEFECT", NO_DEFECT))
+    target = setting("target_gain_db", 0)
+    code = setting("defect", NO_DEFECT)
     if code not in DEFECTS:
         raise ngspice.SimulationError(f"unknown defect code {code:g}, not one of {sorted(DEFECTS)}")
     defect = int(code)
+    period = setting("tester_period", 10e-9)
+    if not 10e-9 <= period <= 100e-9:
+        raise ngspice.SimulationError(f"tester_period {period:g} s lies outside the sequencer's 10 to 100 MHz")
+    antenna_open = setting("antenna_open", 0)
+    if antenna_open not in (0, 1):
+        raise ngspice.SimulationError(f"antenna_open is {antenna_open:g}, not 0 (50 ohm) or 1 (open port)")
     steps = iter(range(100))
     checks = []
 
@@ -119,7 +139,7 @@ def main():
         length, gain = None, gain_at(None)
     print(f"gain_set_db = {gain:.4f}")
 
-    check, check_difference, difference, passed, done = verdict(folder, length, defect)
+    check, check_difference, difference, passed, done = verdict(folder, length, defect, period, bool(antenna_open))
     # a different mismatch draw in the verdict run would make the search meaningless
     if abs(check - checks[-1]) > 1e-6 * abs(checks[-1]) + 1e-12:
         raise ngspice.SimulationError(f"the verdict run drew other mismatch than the search: {check:.9g} A against {checks[-1]:.9g} A")

@@ -1,23 +1,31 @@
-* the whole circuit with its sequencer, driven by a 100 MHz tester and the synthesizer tone
+* the whole circuit with its sequencer, driven by the tester and the synthesizer tone
 xdut vdd 0 rfin rfout tone st_en cmp_clk cmp_out maavik_top
 xmixer rfout vdd 0 mixer_load
 
+* tester clock, 100 MHz unless the bench sets tester_period
+* the verdict is latched 36 periods after the frame starts, and the run ends 0.2 periods later
+.param tester_period=10n
+.csparam tester_verdict={frame+36*tester_period}
+.csparam tester_end={frame+36.2*tester_period}
+
 * tester: 50 ohm drivers with 200 ps edges, opcode 8'hA5 after the start bit, the frame
 * starting at the bench's parameter frame, the tone peak at its parameter tone_peak
-vclk clk_source 0 pulse(0 {vdd} 5n 200p 200p 4.8n 10n)
+vclk clk_source 0 pulse(0 {vdd} {tester_period/2} 200p 200p {tester_period/2-200p} {tester_period})
 rclk clk_source clk 50
 cclk clk 0 20f
-vrst rst_source 0 pwl(0 0 12n 0 12.2n {vdd})
+vrst rst_source 0 pwl(0 0 {1.2*tester_period} 0 {1.2*tester_period+200p} {vdd})
 rrst rst_source rst_n 50
 crst rst_n 0 20f
-vsdi sdi_source 0 pwl(0 0 {frame+10n} 0 {frame+10.2n} {vdd} {frame+30n} {vdd} {frame+30.2n} 0
-+ {frame+40n} 0 {frame+40.2n} {vdd} {frame+50n} {vdd} {frame+50.2n} 0 {frame+70n} 0 {frame+70.2n} {vdd}
-+ {frame+80n} {vdd} {frame+80.2n} 0 {frame+90n} 0 {frame+90.2n} {vdd} {frame+100n} {vdd} {frame+100.2n} 0)
+vsdi sdi_source 0 pwl(0 0 {frame+tester_period} 0 {frame+tester_period+200p} {vdd}
++ {frame+3*tester_period} {vdd} {frame+3*tester_period+200p} 0 {frame+4*tester_period} 0 {frame+4*tester_period+200p} {vdd}
++ {frame+5*tester_period} {vdd} {frame+5*tester_period+200p} 0 {frame+7*tester_period} 0 {frame+7*tester_period+200p} {vdd}
++ {frame+8*tester_period} {vdd} {frame+8*tester_period+200p} 0 {frame+9*tester_period} 0 {frame+9*tester_period+200p} {vdd}
++ {frame+10*tester_period} {vdd} {frame+10*tester_period+200p} 0)
 rsdi sdi_source sdi 50
 csdi sdi 0 20f
 
 * synthesizer tone behind 50 ohm, starting with the start bit of the command
-vtone tone_source 0 sin(0 {tone_peak} 2.44g {frame+10n})
+vtone tone_source 0 sin(0 {tone_peak} 2.44g {frame+tester_period})
 rtone tone_source tone 50
 
 * sequencer

@@ -15,7 +15,7 @@ rant ant rfin 50
 
 .control
 save v(rfin) v(rfout) v(cmp_clk) v(pass_out) v(done_out) v(vdd) v(xdut.det_lna) v(xdut.det_ref)
-tran 10p 412n 0 10.25p
+tran 10p $&tester_end 0 10.25p
 
 * receive gain over 80 whole periods
 let omega = 2*pi*2.44e9
@@ -38,8 +38,8 @@ meas tran t_strobe when v(cmp_clk)=0.6 rise=2
 meas tran difference_v find detector_difference at=$&t_strobe
 let cmp_check_mv = check_v*1e3
 let cmp_difference_mv = difference_v*1e3
-meas tran pass_v find v(pass_out) at=410n
-meas tran done_v find v(done_out) at=410n
+meas tran pass_v find v(pass_out) at=$&tester_verdict
+meas tran done_v find v(done_out) at=$&tester_verdict
 let pass = pass_v gt 0.5*v(vdd)[0]
 let done = done_v gt 0.5*v(vdd)[0]
 print cmp_check_mv cmp_difference_mv pass done

@@ -62,9 +62,14 @@ the design, and the last column names the test or run that covers it today.
        alone, so a cut start-up branch still passes a 200 ns ramp.
      - moderate
      - The start-up figure is the worse of a 200 ns and a 1 ms ramp, timed from vdd
-       reaching its final value, and the bench prints the start-up branch current.
-     - Bench startup at tt, ss_cold and ff_cold, and the planted fault that cuts
-       the start-up branch.
+       reaching its final value. The current of every start-up device at the end of
+       both ramps is printed by design bench startup_branch on the schematic.
+     - Bench startup at tt, ss_cold and ff_cold, and the planted fault
+       ``startup_branch_cut``, an injector wired to the wrong gate line in both the
+       schematic and the layout, which reads 2.80 us at ss_cold on the extracted
+       cell. The bias loop of the present design starts from leakage without its
+       injector (1.52 us at ss_cold, extracted), so a plain cut is no longer a fault
+       that the row can show.
    * - R6
      - No corner held the worst case of the must-fail row (least compression and
        largest offset, ff at 1.32 V and 85 C).
@@ -114,8 +119,8 @@ more cases. Each was run on the circuit as built.
        current that never stays in the band gives the whole simulated time after the
        supply, a failing lower bound.
      - ``tests/test_startup.py`` (a flat leakage waveform must not pass), and the
-       planted fault ``startup_branch_cut``, whose fast ramp stalls at ss_cold and
-       reads 3.4 us against 2 us.
+       planted fault ``startup_branch_cut``, whose fast ramp at ss_cold misses the
+       2 us limit.
    * - S2
      - With the detectors biased from lna_bias, a die whose bias cell is dead, or a
        test without the synthesizer tone, leaves both detector outputs equal, so the
@@ -196,3 +201,154 @@ Changes of architecture after the first runs
      - Equal inverters buffer both StrongARM outputs into a NAND latch, so the load
        no longer depends on the stored verdict.
      - Rows selftest_dead_bias and selftest_no_tone.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read at the netlist and waveform level, with each case
+below simulated on it by changing one or two bench lines in a copy. L6 to L9 came
+from a second reader who had no part in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the antenna port open during the self-test, as a tester with no RF load
+       leaves it, the threshold fell from 16.03 to 15.18 dB at tt and from 15.65 to
+       14.83 dB at ff_hot, because the injection's source impedance (the 4.6 ohm
+       shunt leg and the series switch) is not small against 50 ohm in parallel
+       with Zin. The same mechanism moves the threshold with Zin over corners.
+     - serious
+     - The injection's source is made stiffer within the plan. The attenuator's
+       shunt leg is 98 rppd units (3.0 ohm) under a 16-unit series leg, the series
+       switch is twice as wide (0.9 ohm on at ss_cold, 0.5 pF off, with Lg
+       re-centred to 4.4 nH), its gate is held at RF by its own 2 pF decap, and the
+       tracking switch in the divider grows with it. The README and the datasheet
+       state that the test is specified with the port terminated in 50 ohm, with
+       the measured shift for an open port.
+     - ``make threshold ANTENNA=open`` at five corners, recorded in the README, and
+       the project's row selftest_open_port_14p5 (8 samples at ff_hot, port open,
+       gain shunted to 14.5 dB, must fail).
+   * - L2
+     - det_lna was still rising by about 0.4 mV/ns at the verdict strobe. With 96
+       cycles in place of 24 (what a 25 MHz tester gives) the threshold moved by
+       -0.31 dB at ss_cold, -0.21 dB at tt and -0.14 dB at ff_hot, so the verdict
+       depended on the tester's clock rate.
+     - serious
+     - The shared gate line is 10 kohm with 2 pF to vss (20 ns), and the decap
+       returns to vss, because a gate that followed vdd took the supply's RF
+       ripple, in phase with rfout, onto the detector. The first pole's capacitor
+       is 75 fF (about 29 ns with the comparator and filter behind it) and the
+       ripple filter 60 kohm with 37 fF. The tester clock is a bench parameter.
+     - ``make threshold TESTER_MHZ=25`` at tt and ff_hot against the 100 MHz
+       threshold, recorded in the README.
+   * - L3
+     - Each comparator strobe lifts both detector outputs by 130 to 180 mV. The
+       share that comes from mismatch of the pair's capacitances is not in the
+       kit's mismatch model and is bounded by no run.
+     - moderate
+     - Not built yet. Bench selftest is to print the differential step of the
+       detector outputs in the 100 ps after the verdict strobe, and the kick is to
+       be reduced at its cause where it is not small against the detector slope.
+     - Not built yet, on the pending list with the comparator work.
+   * - L4
+     - A two-tone transient on the transistors gives lower and upper IM3 products
+       3 to 5 dB apart, which a memoryless cubic cannot show, so the model's IIP3
+       can read better than the worse product.
+     - moderate
+     - Not built yet. The model's IIP3 is to be compared with a two-tone transient
+       on the transistors at tt, and the difference stated.
+     - Not built yet, on the pending list with the model.
+   * - L5
+     - Rollett K above 1 proves unconditional stability only with |Delta| under 1.
+     - minor
+     - Bench lna_sp prints mu (Edwards and Sinsky) and the largest |Delta| from
+       0.1 to 10 GHz beside K, as figures with no row.
+     - Bench lna_sp at five corners, figures mu_min and delta_max beside k_min.
+   * - L6
+     - No capacitor joined vdd to vss, the cascode gate tied straight to vdd, and
+       the tank capacitor returned to vss while its inductor returned to vdd. With
+       0.5 nH in series with vdd the gain at ss_hot fell to 16.18 dB, and with
+       1 nH and 0.2 ohm the gain at tt read 14.08 dB.
+     - serious
+     - Every bench feeds vdd through one supply model, a bond wire of 1 nH and
+       0.2 ohm (``benches/supply.inc``). The tank capacitor sits across the tank
+       inductor, the cascode gate is fed from vdd through 2 kohm with 1.9 pF to
+       vss, and lna_core carries a 29 pF MIM bank in series with 6.6 ohm of rppd,
+       which damps its resonance with the bond wire. An undamped bank of the same
+       size left an 8 dB gain peak at 0.9 GHz.
+     - Every row, each bench with the supply model. K, mu and the gain from 0.1 to
+       10 GHz show no resonance of the bank (bench lna_sp).
+   * - L7
+     - With no tone or a dead bias cell both strobes see the same small offset,
+       while .noise gives about 0.39 mV rms across the detector outputs, so such a
+       die could pass in 9 to 25% of tests.
+     - moderate
+     - Not built yet. The first strobe is to be made decisive for a dead path, for
+       example by a switched offset of a few mV towards the LNA side during the
+       reference check.
+     - Not built yet, on the pending list with the comparator work. Rows
+       selftest_dead_bias and selftest_no_tone stay met without noise.
+   * - L8
+     - M1 carried 3.46 mA at ss_cold and 10.96 mA at ff_hot, and its gm spanned
+       -29% to +32% about tt, because the replica's Vds was its Vgs while M1's was
+       set by the cascode, and the beta multiplier's long devices followed another
+       law than M1's short fingers.
+     - moderate
+     - The beta multiplier is built of M1's kind (3 um fingers at L = 0.13 um, at
+       M1's current density) with cascoded halves and a mirror whose three legs
+       are cascoded to one Vsd. The replica is cascoded by a finger of M2's kind
+       from the cascode gate, and that gate is clamped from vdd by one diode of
+       each kind, so M1's Vds and the replica's agree. R1 is made of short rppd
+       bars, whose spread is smaller. The detector line keeps its long-channel
+       loop.
+     - The project's row m1_gm (lna_ac.m1_gm_ms within 15% of its 67.3 mS at tt,
+       five corners). The supply power at ff_hot is recorded in the README.
+   * - L9
+     - The start-up sensing leg stayed on while the loop ran (51 to 467 nA), and
+       bench startup printed only the injector's current, so the branch current
+       would have read zero whatever the leg drew.
+     - minor
+     - Each loop's start-up has a sense device copying the loop current, a hold
+       device whose source is the loop's own gate node, and a PMOS injector. Once
+       the loop runs, sense rises to vdd and the hold device is below threshold,
+       so no device of the branch conducts.
+     - Design bench startup_branch (``benches/design.toml``, schematic, because an
+       extracted cell's devices carry other names) prints the current of every
+       start-up device at the end of both ramps.
+
+Extraction
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Magic writes every gate finger and every resistor unit as a device of its
+       own. With lna_core extracted so, bench top at tt took 551 s of CPU against
+       167 s on the schematic, and a self-test verdict with the extracted st_switch
+       (140 rppd units) did not finish in 27 minutes, so CI could not run the
+       self-test rows. Finger by finger the core also read 21.34 dB of gain and
+       -15.4 dB of S11 at tt, against 22.60 dB and -18.7 dB with the same
+       extraction's fingers merged, because each one-finger device carries its own
+       edge capacitance, which the kit's multi-finger model shares.
+     - moderate
+     - The whole-circuit configuration simulates each drawn block from its own
+       extraction (``maavik/fingers.py``): Magic's netlist with the fingers of each
+       device merged into one multi-finger device and equal resistor units into one
+       instance with a multiplier, every capacitance kept. The block's own
+       configuration signs it off on Magic's netlist as it is. The finger-by-finger
+       figures at tt are stated in the README.
+     - ``tests/test_fingers.py``, and the receive rows at tt run both ways.

@@ -123,9 +123,11 @@ it held M1's gm within 10% over corners.
   from it. The long-channel loop is kept for the detector line.
 - Long rppd bars alone spread gm by 10.4 to 11% over process. R1 is made of short bars,
   whose head resistance spreads less.
-- With the new loop, cutting the start-up branch no longer stops it: the loop starts from
-  leakage, in 1.68 us at ss_cold. The planted start-up fault is now a miswired hold device
-  that shunts the loop's gate node to vss.
+- With the new loop, cutting the start-up branch no longer stops it, because the loop
+  starts from leakage (1.52 us at ss_cold on the extracted cell). A miswired hold device
+  is overwhelmed by the injector too. The planted start-up fault is an injector whose
+  drain lands on the PMOS cascode gate line instead of ngate, drawn so, which holds the
+  loop off (2.80 us at ss_cold).
 
 Drawing lna_core
 ----------------
@@ -159,5 +161,7 @@ Drawing lna_bias
 - LVS found pdet shorted to vdd, because xc21's Metal5 plate overlapped the Metal5 of the
   vdd stack on the ring. The capacitor moved 1.1 um.
 - With the wire loads removed, the schematic's bias cell started 1 to 2 us after the fast
-  ramp at ss_cold, while the drawn cell, with about 11 fF on its sense node, started at
-  once. The start-up rested on parasitic capacitance.
+  ramp at ss_cold (2.06 us in the startup row), while the drawn cell, with about 11 fF on
+  its sense node, started at once. On a fast ramp xm8's drain and xm10's gate pull sense
+  up with vdd before xm9 can hold it, so the injector stayed nearly off. Each loop's sense
+  node now has 38 fF of MIM to vss, and both views start within 0.81 us at ss_cold.

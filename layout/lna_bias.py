@@ -526,6 +526,17 @@ for net, (x1, x2) in extent.items():
     rect("Metal3", x1, TRACKS[net][0], x2, TRACKS[net][1])
 label("ibias_lna", "Metal3", 30.0, sum(TRACKS["ibias_lna"]) / 2)
 
+# sense node capacitors over the nmos area, top plates up from the sense tracks, bottom plates to the ring
+sense_cap = capacitor(21.0, 4.6, 5.0, 5.0)
+dsense_cap = capacitor(28.0, 4.6, 5.0, 5.0)
+rect("Metal5", sense_cap[2], sense_cap[1], dsense_cap[0], sense_cap[3])
+rect("Metal5", 25.0, 0.14, 29.0, sense_cap[1])
+stack("Metal1", "Metal5", 25.0, 0.14, 29.0, 0.64)
+for net, x, cap in (("sense", 26.0, sense_cap), ("dsense", 31.0, dsense_cap)):
+    centre = sum(TRACKS[net]) / 2
+    place("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1"}, x, centre)
+    rect("TopMetal1", x - 0.82, cap[3] - 2.6, x + 0.82, centre + 0.82)
+
 # decoupling capacitors over the mirrors, top plates to the ring
 pgate_cap = capacitor(1.5, pmos_bottom + 3.0, 15.0, 15.0)
 stack("Metal4", "Metal5", 1.4, pmos_bottom + 5.0, 2.2, pmos_bottom + 6.0)

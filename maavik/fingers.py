@@ -1,10 +1,15 @@
-"""Parallel fingers of an extracted netlist merged into multi-finger devices.
+"""Parallel fingers and resistor units of an extracted netlist merged into single devices.
 
-Magic writes every gate finger as a device of its own, so a drawn core of a few
-transistors reaches ngspice as a few hundred, and a transient costs three times the
-schematic's. Fingers of one model, length and finger width between the same nets are
-one device of the schematic's kind: widths, fingers and junctions add, each junction
-counted at the net it lies on. Every other line, capacitances included, is kept as it is.
+Magic writes every gate finger and every resistor unit as a device of its own, so a drawn
+core of a few transistors reaches ngspice as a few hundred, and a transient costs three
+times the schematic's. Fingers of one model, length and finger width between the same
+nets are one device of the schematic's kind: widths, fingers and junctions add, each
+junction counted at the net it lies on. Equal resistor units between the same nets are one
+instance with a multiplier, as the schematic writes them. A floating net's DC path to
+ground falls from 1e15 to 1e9 ohm, because ngspice crawled through a self-test transient
+thirty times slower with the larger one, while at 1e9 ohm and a few fF the path is still
+open at every frequency of the run. Every other line, capacitances included, is kept as
+it is.
 """
 
 import argparse
@@ -13,6 +18,8 @@ import sys
 from pathlib import Path
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+RESISTOR_MODELS = ("rppd", "rsil", "rhigh")
+FLOATING_PATH_OHM = 1e9
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
 
@@ -55,10 +62,52 @@ def parse_mos(line):
     return words[0], *words[1:6], params
 
 
+def parse_resistor(line):
+    """(name, nets, bulk, model, params) of a three-terminal kit resistor line, else None."""
+    words = line.split()
+    if len(words) < 5 or not words[0][0] in "xX" or words[4] not in RESISTOR_MODELS:
+        return None
+    if any("=" not in word for word in words[5:]):
+        raise NetlistError(f"unexpected word in: {line}")
+    return words[0], (words[1], words[2]), words[3], words[4], words[5:]
+
+
+def floating_path(line):
+    words = line.split()
+    if len(words) == 4 and words[0].lower().startswith("rfloat") and words[2] == "0":
+        return f"{words[0]} {words[1]} 0 {FLOATING_PATH_OHM:g}"
+    return line
+
+
+def merge_resistors(lines):
+    groups, out = {}, []
+    for line in map(floating_path, lines):
+        resistor = parse_resistor(line)
+        if resistor is None:
+            out.append(line)
+            continue
+        name, nets, bulk, model, params = resistor
+        key = (frozenset(nets), bulk, model, tuple(sorted(word for word in params if not word.startswith("m="))))
+        units = int(value(dict(word.split("=", 1) for word in params).get("m", "1")))
+        if key not in groups:
+            groups[key] = [name, nets, bulk, model, [word for word in params if not word.startswith("m=")], 0]
+            out.append(key)
+        groups[key][5] += units
+    lines = []
+    for item in out:
+        if not isinstance(item, tuple):
+            lines.append(item)
+            continue
+        name, (first, second), bulk, model, params, units = groups[item]
+        multiplier = [f"m={units}"] if units > 1 else []
+        lines.append(" ".join([name, first, second, bulk, model, *params, *multiplier]))
+    return lines
+
+
 def merge(text):
     """The netlist with parallel fingers merged; returns (text, devices before, devices after)."""
     groups, order, out = {}, [], []
-    for line in logical_lines(text):
+    for line in merge_resistors(logical_lines(text)):
         device = parse_mos(line)
         if device is None:
             out.append(line)

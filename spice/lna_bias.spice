@@ -59,10 +59,15 @@ xr7 vdd srep vss rppd w=5u l=30.7u b=0 ; 1.6 kohm, five of the detectors' 8 kohm
 * xm9 holds sense at ngate while the loop is off, so xm10 injects. once the loop runs, xm8 lifts
 * sense to vdd and ngate rises above nclamp, so no device of the branch conducts. the detector
 * loop has the same three devices
+* on a fast ramp xm8's drain and xm10's gate lift sense with vdd before nclamp can turn xm9 on,
+* which leaves xm10 nearly off. xc2 and xc22 hold the sense nodes low instead, so that the start
+* does not rest on a few ff of wiring
 xm8 sense pgate vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.7 ua copy of the loop, far above xm9's leakage
 xm9 sense nclamp ngate vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; on while ngate is below the clamp's lower diode
 xm10 ngate sense vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 3 ua into ngate at 1.08 v
+xc2 sense vss cap_cmim w=5u l=5u ; 38 ff, starts within the ramp even with 10 ff more to vdd, and xm8 charges it in about 60 ns
 xm25 dsense pdet vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 1.2 ua copy of the detector loop
 xm26 dsense nclamp ndet vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, ndet runs close to nclamp
 xm27 ndet dsense vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 3 ua into ndet at 1.08 v
+xc22 dsense vss cap_cmim w=5u l=5u ; 38 ff, as xc2
 .ends

@@ -10,8 +10,10 @@ xmpu gate en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * both detectors take their gate from one replica in lna_bias, so no mirror of their own
 * adds to the pair's offset, and the decap holds the gate still at rf so the whole input
 * swing appears across the source
-xrg ibias gate vss rppd w=0.5u l=96u b=0 ; 50 kohm, isolates the two detectors at rf
-xcg gate vdd cap_cmim w=26u l=26u ; 1 pf, 50 ns with xrg, spent at power-up only
+* the decap returns to vss, because a gate that followed vdd took off the supply's rf ripple,
+* which is in phase with rfout, and made the threshold drift with the supply impedance
+xrg ibias gate vss rppd w=0.5u l=19.2u b=0 ; 10 kohm, 20 ns with xcg so the gate is back before the verdict
+xcg gate vss cap_cmim w=36.8u l=36.8u ; 2 pf, keeps the drain step's miller kick on the gate near 1 mv
 
 * detector, input coupled to the source
 xcin in src cap_cmim w=16.3u l=16.3u ; 0.4 pf, 85 % of the input reaches the source
@@ -20,13 +22,13 @@ xmdet rect gate src vdd sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.6u pd
 
 * load and filter
 xrload rect vss vss rppd w=0.5u l=241u b=0 ; 125 kohm, 0.25 V quiescent at 2 uA
-xcload rect vss cap_cmim w=12.6u l=12.6u ; 0.24 pf, 30 ns with the load
+xcload rect vss cap_cmim w=7u l=7u ; 75 ff, first pole near 29 ns with the comparator and filter behind it
 
 * ripple filter
 * rf on the input reaches the first pole through the device's own capacitance, and the two
 * detectors see it at different phases, so a second pole strips it
-xrfilt rect out vss rppd w=0.5u l=38.5u b=0 ; 20 kohm, no dc current into the comparator gate
-xcfilt out vss cap_cmim w=14.1u l=14.1u ; 0.3 pf, 6 ns, ripple down by 90 at 2.44 ghz
+xrfilt rect out vss rppd w=0.5u l=115u b=0 ; 60 kohm, no dc current into the comparator gate
+xcfilt out vss cap_cmim w=5u l=5u ; 37 ff, 6 ns with the comparator input, ripple down by 80 at 2.44 ghz
 
 * wire loads
 xw1 src vss cparasitic c=10f

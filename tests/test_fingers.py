@@ -79,3 +79,25 @@ def test_missing_or_empty_netlist_fails(tmp_path):
     assert fingers.main([str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
     (tmp_path / "empty.spice").write_text("* nothing\n")
     assert fingers.main([str(tmp_path / "empty.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+def test_equal_resistor_units_become_one_instance():
+    text = fingers.merge(""".subckt st_switch att tone vss
+X1 att vss vss rppd l=2u w=2u b=0
+X2 vss att vss rppd l=2u w=2u b=0
+X3 att tone vss rppd l=2u w=2u b=0 m=2
+X4 att tone vss rppd l=2u w=2u b=0
+X5 att tone vss rppd l=4u w=2u b=0
+X6 nmos_drain g s vss sg13_lv_nmos w=1u l=0.13u
+.ends
+""")[0]
+    assert "X1 att vss vss rppd l=2u w=2u b=0 m=2" in text
+    assert "X3 att tone vss rppd l=2u w=2u b=0 m=3" in text
+    assert "X5 att tone vss rppd l=4u w=2u b=0\n" in text
+    assert "X2 " not in text and "X4 " not in text
+
+
+def test_floating_nets_keep_a_smaller_path_to_ground():
+    text = fingers.merge(".subckt cell a vss\nRfloat0 net_12_5 0 1e15\nR1 a vss 1e15\n.ends\n")[0]
+    assert "Rfloat0 net_12_5 0 1e+09" in text
+    assert "R1 a vss 1e15" in text

@@ -34,3 +34,39 @@ def test_parse_fails_without_a_verdict():
 def test_flat_difference_fails():
     with pytest.raises(threshold.ThresholdError):
         threshold.next_gain((14.5, 3.0), (17.5, 3.0))
+
+
+def test_tester_period_known_answer():
+    assert threshold.tester_period("100") == pytest.approx(10e-9, rel=1e-12)
+    assert threshold.tester_period("25") == pytest.approx(40e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("mhz", ["", "25MHz", "fast", "nan", "-25", "0", "400", None])
+def test_garbled_or_missing_tester_clock_fails(mhz):
+    with pytest.raises(threshold.ThresholdError):
+        threshold.tester_period(mhz)
+
+
+def test_antenna_settings():
+    assert threshold.antenna_open("50") == 0
+    assert threshold.antenna_open("open") == 1
+
+
+@pytest.mark.parametrize("antenna", ["", "Open", "short", "75", None])
+def test_garbled_or_missing_antenna_fails(antenna):
+    with pytest.raises(threshold.ThresholdError):
+        threshold.antenna_open(antenna)
+
+
+def test_bench_command_carries_both_settings():
+    command = threshold.bench_command("benches/design.toml", "ff_hot", 14.5, "25", "open", "build/x")
+    assert command[command.index("--corner") + 1] == "ff_hot"
+    settings = [command[i + 1] for i, word in enumerate(command) if word == "--at"]
+    assert settings == ["target_gain_db=14.5000", "tester_period=4e-08", "antenna_open=1"]
+    assert command[command.index("--out") + 1] == "build/x/ff_hot_25mhz_open"
+
+
+def test_main_refuses_a_garbled_setting_before_any_run(capsys):
+    assert threshold.main(["--tester-mhz", "25MHz"]) == 1
+    assert threshold.main(["--antenna", "short"]) == 1
+    assert "error" in capsys.readouterr().err
