@@ -338,17 +338,18 @@ Extraction
    * - E1
      - Magic writes every gate finger and every resistor unit as a device of its
        own. With lna_core extracted so, bench top at tt took 551 s of CPU against
-       167 s on the schematic, and a self-test verdict with the extracted st_switch
-       (140 rppd units) did not finish in 27 minutes, so CI could not run the
-       self-test rows. Finger by finger the core also read 21.34 dB of gain and
+       163 s on the schematic, and a self-test verdict with the extracted st_switch
+       took 27 minutes against under 3, because of its floating nets' 1e15 ohm paths
+       to ground, so CI could not run the self-test rows. Finger by finger the core also read 21.34 dB of gain and
        -15.4 dB of S11 at tt, against 22.60 dB and -18.7 dB with the same
        extraction's fingers merged, because each one-finger device carries its own
        edge capacitance, which the kit's multi-finger model shares.
      - moderate
      - The whole-circuit configuration simulates each drawn block from its own
        extraction (``maavik/fingers.py``): Magic's netlist with the fingers of each
-       device merged into one multi-finger device and equal resistor units into one
-       instance with a multiplier, every capacitance kept. The block's own
+       device merged into one multi-finger device, equal resistor units into one
+       instance with a multiplier, and 1e9 ohm for a floating net's path to
+       ground, every capacitance kept. The block's own
        configuration signs it off on Magic's netlist as it is. The finger-by-finger
        figures at tt are stated in the README.
      - ``tests/test_fingers.py``, and the receive rows at tt run both ways.

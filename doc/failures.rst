@@ -82,10 +82,12 @@ Self-test threshold still spreads over corners
 ----------------------------------------------
 
 After the tracking switch, the shared detector gate and the comparator changes, the
-no-mismatch threshold lies at 16.03 dB at tt, 16.47 at ss_cold, 16.38 at ss_hot, 15.73
-at ff_cold and 15.65 at ff_hot. The spread of 0.82 dB is twice the systematic budget.
-The switch block's own ratio moves by 0.24 dB with an ideal 25 ohm load. Where the
-rest comes from has not been traced. It is open, and listed in the pending list.
+no-mismatch threshold lay at 16.03 dB at tt, 16.47 at ss_cold, 16.38 at ss_hot, 15.73
+at ff_cold and 15.65 at ff_hot, a spread of 0.82 dB against 0.4 dB in the plan. Most of
+it was the injection's source impedance (4.6 ohm and the series switch) against 50 ohm
+in parallel with Zin, which moves with the corner, and part was detectors still settling
+at the verdict strobe. With a 3.0 ohm shunt leg, a series switch of twice the width and
+detectors that settle within the wait, the threshold lies between 15.96 and 16.18 dB.
 
 Supply resonance of the first decoupling bank
 ---------------------------------------------
@@ -165,3 +167,30 @@ Drawing lna_bias
   its sense node, started at once. On a fast ramp xm8's drain and xm10's gate pull sense
   up with vdd before xm9 can hold it, so the injector stayed nearly off. Each loop's sense
   node now has 38 fF of MIM to vss, and both views start within 0.81 us at ss_cold.
+
+Self-test repairs met on the way
+--------------------------------
+
+- The detectors' gate decap first returned to vdd. The gate then followed the supply's
+  RF ripple, which is in phase with rfout, and the threshold moved with the supply's
+  impedance. The decap returns to vss.
+- Tied straight to vdd, the tracking switch's channel capacitance put the tone on the
+  supply, and through the tank onto rfout. Its gate is fed through 20 kohm with 1 pF.
+- The wider series switch's overlap capacitance, through its driver's on resistance,
+  made a lossy shunt at rfin worth 0.13 to 0.19 dB of noise figure. The series gate has
+  its own 2 pF decap.
+- With gear integration at 40 steps a period the verdict run read the LNA's gain up to
+  0.4 dB away from the AC gain that the shunt search sets, because gear damps and shifts
+  the resonances. The verdict run integrates with the trapezoidal rule.
+
+Slow transients on extracted netlists
+-------------------------------------
+
+Magic's netlist of lna_core made bench top take 551 s of CPU at tt against 163 s on
+the schematic, because every gate finger is a device. Merging each device's fingers
+brought it back to the schematic's cost. The extracted st_switch then made a self-test
+verdict run for 27 minutes against under 3 on the schematic. Its 140 rppd units as
+separate instances and its floating nets, each tied to ground through 1e15 ohm, were
+tried apart: the floating nets' paths alone made the difference, and at 1e9 ohm the run
+took its usual time with the same verdict (281.11 mV at tt both ways). The project's
+merged extraction keeps every capacitance and gives floating nets 1e9 ohm.

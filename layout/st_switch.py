@@ -2,8 +2,7 @@ import math
 
 import pya
 
-# unit counts of the attenuator and divider, the switches' fingers and the gate decaps' sides, as in
-# the netlist
+# unit counts, fingers and decap sides as in the netlist
 UNITS = {"xrser": 16, "xrsh": 98, "xrd1": 8, "xrd2": 6, "xrd3": 6, "xrd4": 6}
 SERIES_FINGERS = 200
 SHUNT_FINGERS = 50
@@ -28,11 +27,11 @@ CUTS = {"Metal1": (0.19, 0.29, 0.05), "Metal2": (0.19, 0.29, 0.05), "Metal3": (0
 FINGER = 4.0
 PITCH = 0.51
 
-# resistor units 2 um square, spaced for the salicide block's least gap (Sal.b)
+# 2 um rppd units at the salicide block's least gap (Sal.b)
 SLOT = 2.82
 ROW_PITCH = 3.76
 
-# nets on each unit's lower and upper head
+# nets at each unit's lower and upper head
 ENDS = {"xrser": ("tone", "att"), "xrsh": ("vss", "att"), "xrd1": ("dt", "ref"), "xrd2": ("d2", "ref"),
         "xrd3": ("d2", "d3"), "xrd4": ("vss", "d3"), "dummy": ("vss", "vss")}
 
@@ -117,7 +116,7 @@ def gate_bar(x, y, number, finger, top=True):
 
 
 def gate_ring(x1, number):
-    # poly bars above and below a switch row, tied on Metal1 around its ends
+    # poly bars above and below, tied around the ends
     x2 = x1 + 0.30 + PITCH * number
     gate_bar(x1, BAND, number, FINGER, top=True)
     gate_bar(x1, BAND, number, FINGER, top=False)
@@ -128,7 +127,7 @@ def gate_ring(x1, number):
 
 
 def bars(x, number, upper, lower=True):
-    # strips of one parity up to a Metal2 bar over the upper half, the others to one over the lower half
+    # source and drain bars on Metal2
     right = x + 0.30 + PITCH * number
     for k in range(upper, number + 1, 2):
         via12(strip_x(x, k), BAND + 3.0, rows=3)
@@ -162,8 +161,7 @@ def segments(nets):
     return runs
 
 
-# floor plan: the gate decap at the left, the tracking switch's gate decap at the right, and between
-# them the switch row at the bottom, the resistor array over it and the gate drivers on top
+# decaps at the sides, switches under the array, drivers on top
 BAND = 1.8
 MIDDLE = BAND + 4.75
 ROW0 = BAND + 6.6
@@ -175,7 +173,7 @@ ens_x = series_gate_cap[2] + 1.0
 enb_x = ens_x + 1.0
 ring_left = enb_x + 1.2
 
-# switch row: shunt switch, series switch, then the tracking switch of the series switch's fingers
+# switch row
 shunt_x = ring_left + 1.8
 shunt_right = shunt_x + 0.30 + PITCH * SHUNT_FINGERS
 series_x = shunt_right + 1.4
@@ -183,9 +181,8 @@ series_right = series_x + 0.30 + PITCH * SERIES_FINGERS
 track_x = series_right + 1.4
 track_right = track_x + 0.30 + PITCH * TRACK_FINGERS
 
-# array: half the series units at the right end of the bottom row and half over them, the divider
-# beside them, so that tone and dt sit over the tracking switch and tone over a plate of its own;
-# every row runs from the right and the spare places at the end of the last are dummies
+# half the series units at the right end of the bottom row and half over them, so that tone and dt
+# sit over the tracking switch; spare places at the end of the last row are dummies
 lead = math.ceil(UNITS["xrser"] / 2)
 divider = [name for name in ("xrd1", "xrd2", "xrd3", "xrd4") for _ in range(UNITS[name])]
 columns = max(math.ceil(sum(UNITS.values()) / ROWS), lead + len(divider))
@@ -214,7 +211,7 @@ def line(r, upper):
 
 
 def drop(strap, r, upper, top="Metal3"):
-    # a strap down to one row's line, whose Metal2 is already on its Metal1
+    # strap onto a line's Metal2
     y1, y2 = line(r, upper)
     stack("Metal2", top, strap[0], y1, strap[1], y2)
 
@@ -222,9 +219,8 @@ def drop(strap, r, upper, top="Metal3"):
 guard_ring(ring_left, 0.0, ring_right, TOP + 0.78)
 place("ptap1", {"w": f"{ring_right - ring_left - 1.56:g}u", "l": "0.78u"}, ring_left + 0.78, MIDDLE)
 rect("Metal1", ring_left + 0.14, MIDDLE + 0.14, ring_right - 0.14, MIDDLE + 0.64)
-label("vss", "Metal1", ring_left + 0.4, 10.0)
 
-# resistor units, their heads joined along each row into one line a net on Metal1 and Metal2
+# resistor units and their lines
 for r, row in enumerate(slots):
     for k in range(columns + 2):
         place("rppd", {"w": "2u", "l": "2u", "b": "0"}, slot_x(k), ROW0 + ROW_PITCH * r)
@@ -234,10 +230,13 @@ for r, row in enumerate(slots):
             y1, y2 = line(r, upper)
             stack("Metal1", "Metal2", x1, y1, x2, y2)
             if net == "vss":
+                # out to the ring on Metal1 alone, clear of the ring's via stacks
                 assert k1 == 0 or k2 == columns + 1, f"vss inside row {r}"
-                rect("Metal1", ring_left + 0.3 if k1 == 0 else x1, y1, ring_right - 0.3 if k2 == columns + 1 else x2, y2)
+                left = ring_left + 0.3 if k1 == 0 else x1
+                right = ring_right - 0.3 if k2 == columns + 1 else x2
+                rect("Metal1", left, y1, right, y2)
 
-# straps on Metal3 over the array, att at the left of each column and the other nets at its right
+# straps: att at each column's left, tone, dt and ref at its right
 plate = (shunt_x + 0.05, series_right - 0.05)
 track = (track_x + 0.3, boundary - 0.3)
 reference, tones, dts = [], 0, 0
@@ -277,12 +276,12 @@ for k in range(1, columns + 1):
         reference.append(b)
 assert tones and dts, "tone or dt has no strap to the tracking switch"
 
-# ref leaves over the top of the ring
+# ref over the ring
 rect("Metal3", reference[0][0], UPPER + 0.2, reference[-1][1], UPPER + 0.8)
 label("ref", "Metal3", reference[0][0] + 0.4, UPPER + 0.5)
 
-# a vss plane on Metal4 over the array, reached from the shunt leg's lower lines wherever the
-# column's right place is free, because the lines alone would add tenths of an ohm to its 3 ohm
+# vss plane on Metal4, reached wherever a column's right place is free, because the lines alone
+# would add tenths of an ohm to the shunt leg's 3 ohm
 for k in range(1, columns + 1):
     b = (slot_x(k) + 1.3, slot_x(k) + 2.1)
     for r in range(ROWS):
@@ -293,14 +292,22 @@ rect("Metal4", ring_left + 0.1, line(0, False)[0], ring_right - 0.1, line(ROWS -
 for x in (ring_left + 0.1, ring_right - 0.7):
     stack("Metal1", "Metal4", x, line(0, False)[0], x + 0.6, line(ROWS - 1, True)[1])
 
-# shunt switch: drains (att) up to the plate, sources straight down to the ring
+# ground pin on a TopMetal2 plate over the plane, because the shunt leg's return to wherever vss
+# is picked up adds to its 3 ohm as well
+low, high = line(0, False)[0], line(ROWS - 1, True)[1]
+rect("TopMetal2", ring_left + 0.1, low, ring_right - 0.1, high)
+for x in [ring_left + 3.0 + 6.0 * j for j in range(int((ring_right - ring_left - 7.0) / 6.0) + 1)]:
+    stack("Metal4", "TopMetal2", x, low, x + 3.0, high)
+label("vss", "TopMetal2", (ring_left + ring_right) / 2, (low + high) / 2)
+
+# shunt switch, sources down to the ring
 device("nmos", shunt_x, BAND, FINGER, SHUNT_FINGERS)
 gate_bar(shunt_x, BAND, SHUNT_FINGERS, FINGER, top=True)
 bars(shunt_x, SHUNT_FINGERS, upper=1, lower=False)
 for k in range(0, SHUNT_FINGERS + 1, 2):
     strip(shunt_x, k, 0.5, BAND)
 
-# series switch: att on the outer strips, rfin on the inner ones
+# series switch, rfin on the inner strips
 device("nmos", series_x, BAND, FINGER, SERIES_FINGERS)
 gate_ring(series_x, SERIES_FINGERS)
 bars(series_x, SERIES_FINGERS, upper=0)
@@ -308,12 +315,11 @@ stack("Metal2", "Metal3", series_x + 0.05, BAND + 0.3, series_right - 0.05, BAND
 rect("Metal3", series_x + 0.05, 0.1, series_right - 0.05, BAND + 1.7)
 label("rfin", "Metal3", (series_x + series_right) / 2, 0.6)
 
-# att plate over the shunt and series drains, which the array's att straps reach
+# att plate
 stack("Metal2", "Metal3", shunt_x + 0.05, BAND + 2.3, series_right - 0.05, BAND + 3.7)
 rect("Metal3", plate[0], BAND + 2.3, plate[1], BAND + 4.6)
 
-# tracking switch: tone on the upper bar, dt on the lower, and the tone plate from its right half
-# under the series units out to the port
+# tracking switch and tone plate
 device("nmos", track_x, BAND, FINGER, TRACK_FINGERS)
 gate_ring(track_x, TRACK_FINGERS)
 bars(track_x, TRACK_FINGERS, upper=1)
@@ -321,7 +327,7 @@ stack("Metal2", "Metal3", boundary + 0.3, BAND + 2.3, track_right - 0.05, BAND +
 rect("Metal3", boundary + 0.3, BAND + 2.3, ring_right + 2.0, BAND + 4.6)
 label("tone", "Metal3", ring_right + 1.5, BAND + 3.0)
 
-# gate lines: enb to the shunt gate along its top, ens to the series gate along its lower bar
+# gate lines
 rect("Metal2", enb_x, BAND + 3.95, shunt_right - 0.3, BAND + 4.55)
 for x in [shunt_x + 1.0 + 2.55 * j for j in range(int((shunt_right - shunt_x - 1.5) / 2.55) + 1)]:
     via12(x, BAND + 4.33, rows=1)
@@ -329,7 +335,7 @@ rect("Metal2", ens_x, BAND - 0.7, series_right, BAND - 0.1)
 for x in [series_x + 1.0 + 2.55 * j for j in range(int((series_right - series_x - 1.5) / 2.55) + 1)]:
     via12(x, BAND - 0.33, rows=1)
 
-# gate drivers over the ring's top bar: nmos on the bar, pmos above under an ntap bar
+# gate drivers
 n_low = UPPER + 0.6
 p_low = n_low + 5.6
 first_x = ring_left + 4.0
@@ -357,12 +363,12 @@ for x, number, finger in ((first_x, 2, 2.0), (second_x, 8, FINGER)):
         strip(x, k, p_low + finger, tap_low + 0.5)
 label("vdd", "Metal1", first_x, tap_low + 0.5)
 
-# en: first inverter's gates, out to the left on Metal3
+# en
 stack("Metal1", "Metal3", first_x - 1.0, n_low + 2.9, first_x - 0.3, n_low + 3.5)
 rect("Metal3", series_gate_cap[2] - 1.5, n_low + 2.9, first_x - 0.3, n_low + 3.5)
 label("en", "Metal3", series_gate_cap[2] - 1.0, n_low + 3.2)
 
-# enb: first inverter's drains, the second inverter's gates, and down the left side to the shunt gate
+# enb to the shunt gate
 via12(strip_x(first_x, 1), n_low + 1.0)
 via12(strip_x(first_x, 1), p_low + 1.0)
 rect("Metal2", strip_x(first_x, 1) - 0.1, n_low + 0.65, strip_x(first_x, 1) + 0.1, p_low + 1.35)
@@ -370,7 +376,7 @@ rect("Metal2", enb_x, n_low + 4.6, second_x + 1.2, n_low + 5.0)
 via12(second_x + 0.9, n_low + 4.8, rows=1)
 rect("Metal2", enb_x, BAND + 3.95, enb_x + 0.6, n_low + 5.0)
 
-# ens: second inverter's drains, down the outer left side to the series gate, and the decap
+# ens to the series gate and its decap
 for k in (1, 3):
     via12(strip_x(second_x, k), n_low + 2.0)
 for k in (1, 3, 5, 7):
@@ -382,12 +388,11 @@ rect("Metal2", ens_x, BAND - 0.7, ens_x + 0.6, p_low + 2.35)
 place("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1"}, ens_x + 0.3, 16.0)
 rect("TopMetal1", series_gate_cap[2] - 3.0, 15.18, ens_x + 1.12, 16.82)
 
-# series gate decap's lower plate to the ring's corner
+# decap's lower plate to the ring
 stack("Metal1", "Metal5", ring_left + 0.1, 0.1, ring_left + 0.7, 0.7)
 rect("Metal5", series_gate_cap[2] - 1.0, 0.1, ring_left + 0.7, 0.7)
 
-# tg: 20 kohm from vdd beside the drivers, along the top and down the right side to the tracking
-# switch's gate and its decap
+# tg feed and decap
 tg_x = ring_right + 0.6
 feed_x = second_right + 3.0
 feed_y = UPPER + 1.0

@@ -74,7 +74,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         samples = read_samples(args.folder, args.corner, args.target)
-        slope = slope_mv_per_db(lambda gain: run_bench(args.config, args.corner, gain)[0], float(args.target))
+        slope = slope_mv_per_db(
+            lambda gain: run_bench(args.config, args.corner, gain, 100, "50", "build/mismatch/slope")[0], float(args.target))
         result = summary(samples, slope, args.expect == "pass")
     except (MismatchError, ThresholdError) as error:
         print(f"error: {error}", file=sys.stderr)

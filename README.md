@@ -10,15 +10,28 @@ The input stage is a cascode common-source amplifier with transformer feedback.
 The gate winding and the source-degeneration winding of one lumped transformer
 are coupled with k = +0.7, so the mutual inductance adds to the degeneration
 that sets Re Zin = 50 ohm and to the series resonance with Cgs. The cascode
-drives a shunt tank of Q 10 that is loaded to a Q near 6 by the receive mixer's
-switches (`mixer_load`, about 500 ohm). A constant-gm bias cell with a start-up
-branch feeds the input device through a diode-connected replica.
+drives a shunt tank of Q 10, with its capacitor across the inductor, that is
+loaded to a Q near 6 by the receive mixer's switches (`mixer_load`, about
+500 ohm). The cascode gate sits on a node decoupled to vss, and the core carries
+29 pF of MIM decoupling in series with 6.6 ohm of rppd, which damps its resonance
+with the supply's bond wire.
+
+The bias cell is a constant-gm beta multiplier built of the input device's own
+kind (3 um fingers at L = 0.13 um, at M1's current density), with cascoded halves
+and a PMOS mirror whose legs are cascoded to one Vsd. It feeds M1 through a replica
+of two of M1's fingers, cascoded by one of M2's from the same clamped cascode gate,
+so the replica's Vds follows M1's and M1's gm follows 1/R of rppd. A second loop of
+long devices biases the self-test detectors' shared gate line. Each loop has a
+start-up branch that draws no current once the loop runs.
 
 For self-test, the sequencer switches a 2.44 GHz tone from the synthesizer into
-rfin through a stiff rppd attenuator. Two identical squaring detectors compare
-the LNA output with the same tone through an rppd divider, and a StrongARM
-comparator decides which is larger. The threshold follows the ratio of divider
-to attenuator and is nominally 16.0 dB of gain.
+rfin through a stiff rppd attenuator (a 3.0 ohm shunt leg and a series switch of
+0.9 to 1.1 ohm). Two identical squaring detectors compare the LNA output with the
+same tone through an rppd divider, and a StrongARM comparator decides which is
+larger. The threshold follows the ratio of divider to attenuator and is nominally
+16.0 dB of gain. The test is specified with the antenna port terminated in 50 ohm
+and a tester clock from 25 to 100 MHz. An open antenna port lowers the threshold
+by the amounts recorded below.
 
 The tester sends a start bit and the opcode 8'hA5, MSB first, on the rising edges
 of its clock (up to 100 MHz). The sequencer then clears done and pass and strobes
@@ -69,64 +82,73 @@ Any other opcode is ignored, and so is sdi while a test runs.
        lna_bias (constant gm, start-up) --> ibias                 st_sequencer (clk, rst_n, sdi, pass, done)
 ```
 
-## Results
+## Supply, ground and test conditions
 
-Every figure below comes from one sign-off run of this revision
-(`signoff run signoff/maavik.toml`), simulated on the schematic with estimated wire
-loads. No block is drawn yet, so no figure is from an extracted layout. Band figures
-are the worst point from 2.400 to 2.4835 GHz.
+Every bench feeds vdd through one supply model, a bond wire of 1 nH and 0.2 ohm
+(`benches/supply.inc`). vss, and with it the source winding's return, is the die's
+exposed-pad ground, taken as a low-inductance ground. The self-test is specified with
+the antenna port terminated in 50 ohm and a tester clock from 25 to 100 MHz.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| Gain, dB (lna_ac) | 18 min | 22.49 | 21.86 | 22.27 | 20.81 | 21.24 |
-| Noise figure, dB (lna_noise) | 3.5 max | 1.39 | 1.35 | 1.74 | 1.06 | 1.44 |
-| S11, dB (lna_sp) | -8 max | -28.0 | -19.9 | -23.5 | -20.7 | -17.0 |
-| Rollett K, 0.1 to 10 GHz (lna_sp) | 1 min | 12.7 | 20.3 | 13.5 | 13.4 | 9.1 |
-| Reverse isolation, dB (lna_sp, stretch) | 30 min | 41.6 | 43.7 | 41.4 | 43.3 | 40.9 |
-| Whole circuit, gain at 2.44 GHz in transient, dB (top) | 18 min | 22.87 | 22.09 | 22.53 | 21.56 | 22.03 |
-| Self-test at the design's gain, samples passing (selftest) | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
-| Self-test with the gain shunted to 17.5 dB, samples passing | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
-| Self-test with the gain shunted to 14.5 dB, samples passing | none pass | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
-| Self-test with the bias cell held off, samples passing | none pass | 0 of 4 | | | | 0 of 4 |
-| Self-test without the tone, samples passing | none pass | 0 of 4 | | | | 0 of 4 |
+## Views
 
-| Row | Limit | Figure | Conditions |
-|---|---|---|---|
-| Power (power) | 11 mW max | 8.11 mW | tt, 1.2 V, 27 C, self-test off |
-| Start-up (startup) | 2 us max | 0.72, 0.92, 0.55 us | tt, ss_cold, ff_cold at 1.08 V and -40 C, worse of the 200 ns and 1 ms ramps |
-| Noise figure at tt (stretch) | 2.8 dB max | 1.39 dB | tt |
+| Block | Schematic | Layout | DRC | LVS | Extracted simulation |
+|---|---|---|---|---|---|
+| lna_core | `spice/lna_core.spice` | `layout/lna_core.py` | clean | matched | every row |
+| lna_bias | `spice/lna_bias.spice` | `layout/lna_bias.py` | clean | matched | every row |
+| st_switch | `spice/st_switch.spice` | `layout/st_switch.py` | clean | matched | every row |
+| st_detector, st_comparator, mixer_load | SPICE | not drawn | | | schematic with estimated wire loads |
+| xfmr, tank_ind | lumped models | | | | |
+| st_sequencer | RTL | OpenROAD flow not run yet | | | Icarus in d_cosim |
 
-The rows of the Verilog-A model (IIP3 and the model's agreement with the
-transistors), the sequencer's own testbench, its reset test and its OpenROAD flow
-are not built yet. They, the layouts and the planted faults that wait for them stand
-in `signoff/pending`, so the run ends in SIGNOFF OPEN.
+Each drawn block has its own configuration (`signoff/lna_core.toml`,
+`signoff/lna_bias.toml`, `signoff/st_switch.toml`) holding DRC, LVS, Magic's
+extraction and one row about that block alone. The whole-circuit configuration
+simulates each drawn block from its extraction with the fingers of each device and
+the equal resistor units merged (`maavik/fingers.py`), every capacitance kept,
+because finger by finger a transient costs three to ten times as much. The layouts
+are drawn in `doc/lna_core_layout.png`, `doc/lna_bias_layout.png` and
+`doc/st_switch_layout.png` (`make layout_png`).
 
-## Simulation cost
+@@RESULTS@@
 
-One whole-circuit transient (bench top, 412 ns of RF with the sequencer in
-d_cosim) took 76 s of CPU at tt and 65 s at ss_hot. One self-test run with the
-shunt search at 17.5 dB took 54 s at tt and at ss_hot. These are user times of
-single runs made while eight other simulations shared the 8 cores. A whole
-`.ci/run` in a clean clone took 1144 s of wall time on 8 cores, of which the
-sign-off run's rows took 1117 s, with five threshold searches sharing the machine
-in its first minutes. The run of the present revision took 1490 s while those
-searches ran beside it throughout.
+## Records
+
+These come from make targets and design benches run beside the sign-off run, each
+named with the view it simulated.
+
+| Record | Figure | Run and view |
+|---|---|---|
+| Self-test threshold, tester at 100 MHz, port at 50 ohm, no mismatch | tt 16.07, ss_cold 16.17, ss_hot 16.18, ff_cold 15.98, ff_hot 15.96 dB | `make threshold CORNER=...`, lna_core extracted, lna_bias and st_switch schematic |
+| Self-test threshold, tester at 25 MHz | @@THR25@@ | `make threshold CORNER=tt TESTER_MHZ=25`, same views |
+| Self-test threshold, antenna port open | not recorded for this revision | `make threshold ANTENNA=open`; the row selftest_open_port_14p5 runs in sign-off |
+| Supply power at ff_hot, 1.32 V, 85 C | 11.88 mW (14.9 mW before the bias was rebuilt) | bench power at ff_hot, all three blocks extracted |
+| Start-up devices' current once the loops run | at most 0.5 pA at ss_cold, 1.12 nA at ff_hot (detector loop's sense and hold) | design bench startup_branch, schematic, end of both ramps |
+| Receive figures at tt, lna_core extracted finger by finger against merged | gain 21.34 against 22.60 dB, S11 -15.4 against -18.7 dB, noise figure 1.54 against 1.32 dB | benches lna_ac, lna_sp, lna_noise at tt, lna_bias schematic |
+| 300 mismatch samples | not run | `make mismatch_300`, about 600 self-test runs of 170 s of CPU each |
+
+The finger-by-finger reading is lower, as signoff's own note on such simulations (up
+to 20% more gate capacitance than the multi-finger model) leads one to expect. The
+rows judge the merged netlist, and at tt they hold either way.
 
 ## Use
 
-Two commands set maavik up on a fresh machine and run it. The first runs the
-tests, the second runs the whole circuit through sign-off:
+Two commands set maavik up on a fresh machine and run it. The first builds the
+layouts and their extractions and runs the tests, the second runs the whole circuit
+through sign-off:
 
     python3 -m pip install -r requirements.txt && make test
     make signoff
 
-`.ci/run` does both, installs what it needs, and prints the list of open items,
-`signoff/pending`. While designing, `make sim BENCH=lna_noise CORNER=ss_hot`
-runs one bench at one corner, and `make threshold CORNER=tt` finds the gain at
-which the self-test verdict flips, with mismatch off.
+`.ci/run` does both, runs every configuration in `signoff/`, installs what it needs,
+and prints the list of open items, `signoff/pending`. While designing,
+`make sim BENCH=lna_noise CORNER=ss_hot` runs one bench at one corner.
+`make threshold CORNER=tt` finds the gain at which the self-test verdict flips, with
+mismatch off, and takes `TESTER_MHZ=25` and `ANTENNA=open`. `make mismatch_300` runs
+300 mismatch samples of the two tightest self-test rows and prints their pass count,
+the threshold's sigma and the worst sample's margin.
 
 The project needs the sign-off command `signoff`, installed on the machine, with
-ngspice 45, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Its last
+ngspice 45, Icarus Verilog, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
@@ -135,9 +157,10 @@ that everything that failed is on the pending list.
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `maavik_top.spice`, the level above |
+| `layout/` | one KLayout script a drawn block, and the picture script |
 | `rtl/` | the self-test sequencer and its d_cosim wrapper |
-| `benches/` | ngspice benches of the specification's rows, the tester and the gm/ID sweep |
-| `maavik/` | measurements: noise figure, start-up time, shunt and threshold searches, transformer extractor |
-| `signoff/` | the locked specification and corners, the configuration and the pending list |
+| `benches/` | ngspice benches of the specification's rows, the supply model, the tester, the blocks' own benches, the design benches |
+| `maavik/` | measurements: noise figure, start-up time, shunt and threshold searches, mismatch margins, transformer extractor, finger merging of extractions |
+| `signoff/` | the locked specification and corners, the configurations and the pending list |
 | `tests/` | tests of the measurements, their cases and the planted faults |
-| `doc/` | design review, design failures, the gm/ID sweep |
+| `doc/` | design review, design failures, the gm/ID sweep, the layout pictures |
