@@ -232,9 +232,10 @@ from a second reader who had no part in the design.
        tracking switch in the divider grows with it. The README and the datasheet
        state that the test is specified with the port terminated in 50 ohm, with
        the measured shift for an open port.
-     - ``make threshold ANTENNA=open`` at five corners, recorded in the README, and
-       the project's row selftest_open_port_14p5 (8 samples at ff_hot, port open,
-       gain shunted to 14.5 dB, must fail).
+     - The project's row selftest_open_port_14p5 (8 samples at ff_hot, port open,
+       gain shunted to 14.5 dB, must fail). The open-port thresholds of
+       ``make threshold ANTENNA=open`` are not recorded for this revision and stand
+       in the pending list.
    * - L2
      - det_lna was still rising by about 0.4 mV/ns at the verdict strobe. With 96
        cycles in place of 24 (what a 25 MHz tester gives) the threshold moved by
@@ -246,8 +247,9 @@ from a second reader who had no part in the design.
        ripple, in phase with rfout, onto the detector. The first pole's capacitor
        is 75 fF (about 29 ns with the comparator and filter behind it) and the
        ripple filter 60 kohm with 37 fF. The tester clock is a bench parameter.
-     - ``make threshold TESTER_MHZ=25`` at tt and ff_hot against the 100 MHz
-       threshold, recorded in the README.
+     - ``make threshold TESTER_MHZ=25`` at tt against the 100 MHz threshold, in the
+       README. The same at ff_hot is not recorded for this revision and stands in
+       the pending list.
    * - L3
      - Each comparator strobe lifts both detector outputs by 130 to 180 mV. The
        share that comes from mismatch of the pair's capacitances is not in the
@@ -353,3 +355,17 @@ Extraction
        configuration signs it off on Magic's netlist as it is. The finger-by-finger
        figures at tt are stated in the README.
      - ``tests/test_fingers.py``, and the receive rows at tt run both ways.
+   * - E2
+     - The rows simulate capacitance-only extraction, so no check sees wiring
+       resistance. Magic's RC extraction of the drawn st_switch, in a DC ratio
+       bench at tt, moves the attenuation from -17.06 to -16.29 dB while the
+       divider stays at -7.33 dB. The self-test would then inject about 0.75 dB
+       more against its reference and its threshold fall by as much, against a
+       systematic budget of 0.4 dB. The rppd array's vss return is the largest
+       share.
+     - serious
+     - Open. The first drawing's long Metal1 feeds were replaced by a strap per
+       column, Metal2 doubling, a Metal4 vss plane and a TopMetal2 ground plate,
+       which took the error from 1.57 to 0.77 dB. Series and shunt units with
+       equal via paths and an RC ratio check are the next step.
+     - On the pending list (st_switch_wiring_resistance).

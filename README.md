@@ -26,12 +26,13 @@ start-up branch that draws no current once the loop runs.
 
 For self-test, the sequencer switches a 2.44 GHz tone from the synthesizer into
 rfin through a stiff rppd attenuator (a 3.0 ohm shunt leg and a series switch of
-0.9 to 1.1 ohm). Two identical squaring detectors compare the LNA output with the
+0.6 to 1.1 ohm). Two identical squaring detectors compare the LNA output with the
 same tone through an rppd divider, and a StrongARM comparator decides which is
 larger. The threshold follows the ratio of divider to attenuator and is nominally
 16.0 dB of gain. The test is specified with the antenna port terminated in 50 ohm
-and a tester clock from 25 to 100 MHz. An open antenna port lowers the threshold
-by the amounts recorded below.
+and a tester clock from 25 to 100 MHz. An open antenna port lowers the threshold,
+and the project's row selftest_open_port_14p5 holds that a part of 14.5 dB still
+fails with the port open at ff_hot, where the threshold is lowest.
 
 The tester sends a start bit and the opcode 8'hA5, MSB first, on the rising edges
 of its clock (up to 100 MHz). The sequencer then clears done and pass and strobes
@@ -109,7 +110,36 @@ because finger by finger a transient costs three to ten times as much. The layou
 are drawn in `doc/lna_core_layout.png`, `doc/lna_bias_layout.png` and
 `doc/st_switch_layout.png` (`make layout_png`).
 
-@@RESULTS@@
+## Results
+
+The figures below come from one `.ci/run` of this revision in a clean clone, with
+lna_core, lna_bias and st_switch simulated from their merged extractions and every
+other block from its schematic with estimated wire loads. Band figures are the worst
+point from 2.400 to 2.4835 GHz. The three drawn blocks' own configurations ended in
+SIGNOFF PASS in that run (DRC clean, LVS matched, their rows met).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| Gain, dB (lna_ac) | 18 min | 22.68 | 23.29 | 23.21 | 20.79 | 20.84 |
+| Noise figure, dB (lna_noise) | 3.5 max | 1.37 | 1.13 | 1.65 | 1.09 | 1.59 |
+| S11, dB (lna_sp) | -8 max | -12.4 | -14.7 | -14.3 | -11.2 | -10.7 |
+| Rollett K, 0.1 to 10 GHz (lna_sp) | 1 min | 9.4 | 11.7 | 9.8 | 9.5 | 8.1 |
+| mu, 0.1 to 10 GHz (lna_sp, no row) | | 1.013 | 1.013 | 1.013 | 1.013 | 1.013 |
+| Reverse isolation, dB (lna_sp, stretch) | 30 min | 40.1 | 41.2 | 39.7 | 41.5 | 40.2 |
+| M1's gm, mS (lna_ac, the project's row) | 57.2 to 77.4 | 67.3 | 61.8 | 60.8 | 72.6 | 72.4 |
+| Whole circuit, gain at 2.44 GHz in transient, dB (top) | 18 min | 23.22 | 23.53 | 23.48 | 21.52 | 21.61 |
+@@SELFTEST@@
+
+| Row | Limit | Figure | Conditions |
+|---|---|---|---|
+| Power (power) | 11 mW max | 8.37 mW | tt, 1.2 V, 27 C, self-test off |
+| Start-up (startup) | 2 us max | 0.63, 0.80, 0.48 us | tt, ss_cold, ff_cold at 1.08 V and -40 C, worse of the 200 ns and 1 ms ramps |
+| Noise figure at tt (stretch) | 2.8 dB max | 1.37 dB | tt |
+
+The rows of the Verilog-A model (IIP3 and the model's agreement with the
+transistors), the sequencer's own testbench, its reset test and its OpenROAD flow
+are not built yet. They and the other open items stand in `signoff/pending`, so the
+run ends in SIGNOFF OPEN at best.
 
 ## Records
 
@@ -129,6 +159,19 @@ named with the view it simulated.
 The finger-by-finger reading is lower, as signoff's own note on such simulations (up
 to 20% more gate capacitance than the multi-finger model) leads one to expect. The
 rows judge the merged netlist, and at tt they hold either way.
+
+## Simulation cost
+
+One self-test run at tt (shunt search and verdict, 362 ns of RF with the sequencer in
+d_cosim) took 161 s of CPU with all three drawn blocks extracted and merged, and 173 s
+with st_switch still a schematic, against 54 s in the first whole circuit. The bias
+cell's larger device count and the verdict run's changes lie behind the increase, and
+their shares were not measured apart. One top run took 160 s at tt. Finger by finger, lna_core's extraction alone
+took top to 551 s. The sign-off run of the three drawn blocks' configurations took
+under a minute each. The clean `.ci/run` of this revision had started the
+whole-circuit configuration's self-test rows at a rate of about 1.7 runs a minute on
+8 cores, so the whole run takes about 95 minutes, far over the 30 minute aim. Making
+it cheaper is on the pending list.
 
 ## Use
 
