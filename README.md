@@ -112,11 +112,13 @@ are drawn in `doc/lna_core_layout.png`, `doc/lna_bias_layout.png` and
 
 ## Results
 
-The figures below come from one `.ci/run` of this revision in a clean clone, with
-lna_core, lna_bias and st_switch simulated from their merged extractions and every
-other block from its schematic with estimated wire loads. Band figures are the worst
-point from 2.400 to 2.4835 GHz. The three drawn blocks' own configurations ended in
-SIGNOFF PASS in that run (DRC clean, LVS matched, their rows met).
+The figures below come from one `.ci/run` in a clean clone of the revision that last
+changed a circuit, layout, bench or configuration, with lna_core, lna_bias and
+st_switch simulated from their merged extractions and every other block from its
+schematic with estimated wire loads. Band figures are the worst point from 2.400 to
+2.4835 GHz. In that run the configurations of lna_core and lna_bias ended in SIGNOFF
+PASS (DRC clean, LVS matched, their rows met, and lna_core's planted layout fault
+caught), and st_switch's did so in its own `signoff run`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -166,8 +168,8 @@ One self-test run at tt (shunt search and verdict, 362 ns of RF with the sequenc
 d_cosim) took 161 s of CPU with all three drawn blocks extracted and merged, and 173 s
 with st_switch still a schematic, against 54 s in the first whole circuit. The bias
 cell's larger device count and the verdict run's changes lie behind the increase, and
-their shares were not measured apart. One top run took 160 s at tt. Finger by finger, lna_core's extraction alone
-took top to 551 s. The sign-off run of the three drawn blocks' configurations took
+their shares were not measured apart. One top run took 160 s at tt. Finger by
+finger, lna_core's extraction alone took top to 551 s. The sign-off run of the three drawn blocks' configurations took
 under a minute each. The clean `.ci/run` of this revision had started the
 whole-circuit configuration's self-test rows at a rate of about 1.7 runs a minute on
 8 cores, so the whole run takes about 95 minutes, far over the 30 minute aim. Making
