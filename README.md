@@ -146,12 +146,14 @@ run ends in SIGNOFF OPEN at best.
 ## Records
 
 These come from make targets and design benches run beside the sign-off run, each
-named with the view it simulated.
+named with the view it simulated. The threshold searches ran while st_switch was being
+drawn, on its schematic, and its estimated wire loads were removed while some of them
+ran.
 
 | Record | Figure | Run and view |
 |---|---|---|
 | Self-test threshold, tester at 100 MHz, port at 50 ohm, no mismatch | tt 16.07, ss_cold 16.17, ss_hot 16.18, ff_cold 15.98, ff_hot 15.96 dB | `make threshold CORNER=...`, lna_core extracted, lna_bias and st_switch schematic |
-| Self-test threshold, tester at 25 MHz | @@THR25@@ | `make threshold CORNER=tt TESTER_MHZ=25`, same views |
+| Self-test threshold, tester at 25 MHz | tt 16.05 dB, 0.02 dB under the 100 MHz figure | `make threshold CORNER=tt TESTER_MHZ=25`, same views |
 | Self-test threshold, antenna port open | not recorded for this revision | `make threshold ANTENNA=open`; the row selftest_open_port_14p5 runs in sign-off |
 | Supply power at ff_hot, 1.32 V, 85 C | 11.88 mW (14.9 mW before the bias was rebuilt) | bench power at ff_hot, all three blocks extracted |
 | Start-up devices' current once the loops run | at most 0.5 pA at ss_cold, 1.12 nA at ff_hot (detector loop's sense and hold) | design bench startup_branch, schematic, end of both ramps |
