@@ -130,13 +130,23 @@ caught), and st_switch's did so in its own `signoff run`.
 | Reverse isolation, dB (lna_sp, stretch) | 30 min | 40.1 | 41.2 | 39.7 | 41.5 | 40.2 |
 | M1's gm, mS (lna_ac, the project's row) | 57.2 to 77.4 | 67.3 | 61.8 | 60.8 | 72.6 | 72.4 |
 | Whole circuit, gain at 2.44 GHz in transient, dB (top) | 18 min | 23.22 | 23.53 | 23.48 | 21.52 | 21.61 |
-@@SELFTEST@@
+| Self-test at the design's gain, samples passing (selftest) | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
+| Self-test with the gain shunted to 17.5 dB, samples passing | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
+| Self-test with the gain shunted to 14.5 dB, samples passing | none pass | 0 of 8 |  |  |  |  |
+| Self-test with the bias cell held off, samples passing | none pass |  |  |  |  |  |
+| Self-test without the tone, samples passing | none pass |  |  |  |  |  |
+| Self-test at 14.5 dB with the antenna port open, samples passing | none pass |  |  |  |  |  |
 
 | Row | Limit | Figure | Conditions |
 |---|---|---|---|
 | Power (power) | 11 mW max | 8.37 mW | tt, 1.2 V, 27 C, self-test off |
 | Start-up (startup) | 2 us max | 0.63, 0.80, 0.48 us | tt, ss_cold, ff_cold at 1.08 V and -40 C, worse of the 200 ns and 1 ms ramps |
 | Noise figure at tt (stretch) | 2.8 dB max | 1.37 dB | tt |
+
+The self-test counts are those the run had finished when this was written, every one
+as its row requires. A blank cell is a corner that the row does not run or that had not
+run yet, and the run's own verdict line was
+not seen.
 
 The rows of the Verilog-A model (IIP3 and the model's agreement with the
 transistors), the sequencer's own testbench, its reset test and its OpenROAD flow
