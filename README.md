@@ -145,8 +145,7 @@ caught), and st_switch's did so in its own `signoff run`.
 
 The self-test counts are those the run had finished when this was written, every one
 as its row requires. A blank cell is a corner that the row does not run or that had not
-run yet, and the run's own verdict line was
-not seen.
+run yet, and the run's own verdict line was not seen.
 
 The rows of the Verilog-A model (IIP3 and the model's agreement with the
 transistors), the sequencer's own testbench, its reset test and its OpenROAD flow
