@@ -3,7 +3,7 @@
 
 * gate winding
 rp g1 gp 4.96  ; q 10 at 2.44 ghz seen from g1, substrate and capacitance included
-lg gp g2 4.4n  ; lg + ls + 2m = 5.63 nh resonates cgs,total, the dc block and the 0.55 pf at rfin
+lg gp g2 4.7n  ; lg + ls + 2m = 5.97 nh resonates cgs,total, the dc block and the 0.55 pf at rfin
 
 * source winding
 rs s1 sp 0.197  ; q 10 at 2.44 ghz seen from s1
