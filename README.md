@@ -163,7 +163,7 @@ ran.
 |---|---|---|
 | Self-test threshold, tester at 100 MHz, port at 50 ohm, no mismatch | tt 16.07, ss_cold 16.17, ss_hot 16.18, ff_cold 15.98, ff_hot 15.96 dB | `make threshold CORNER=...`, lna_core extracted, lna_bias and st_switch schematic |
 | Self-test threshold, tester at 25 MHz | tt 16.05 dB, 0.02 dB under the 100 MHz figure | `make threshold CORNER=tt TESTER_MHZ=25`, same views |
-| Self-test threshold, antenna port open | ff_hot 15.45 dB, 0.51 dB under the terminated port (0.82 dB in the first whole circuit); other corners not recorded | `make threshold CORNER=ff_hot ANTENNA=open`, all three blocks extracted |
+| Self-test threshold, antenna port open | ff_hot 15.45 dB, against 15.96 dB with the port terminated (0.82 dB apart in the first whole circuit); other corners not recorded | `make threshold CORNER=ff_hot ANTENNA=open`, lna_core and st_switch extracted, lna_bias schematic |
 | Supply power at ff_hot, 1.32 V, 85 C | 11.88 mW (14.9 mW before the bias was rebuilt) | bench power at ff_hot, all three blocks extracted |
 | Start-up devices' current once the loops run | at most 0.5 pA at ss_cold, 1.12 nA at ff_hot (detector loop's sense and hold) | design bench startup_branch, schematic, end of both ramps |
 | Receive figures at tt, lna_core extracted finger by finger against merged | gain 21.34 against 22.60 dB, S11 -15.4 against -18.7 dB, noise figure 1.54 against 1.32 dB | benches lna_ac, lna_sp, lna_noise at tt, lna_bias schematic |
