@@ -15,9 +15,11 @@ CHECK = "l.xdut.xtank.ll#branch"
 NO_DEFECT, DEAD_BIAS, NO_TONE = 0, 1, 2
 DEFECTS = {
     NO_DEFECT: "",
-    # both bias loops held in their zero-current state, as an unstarted or broken cell leaves them
-    DEAD_BIAS: "vdead_pgate xdut.xbias.pgate vdd 0\nvdead_ngate xdut.xbias.ngate 0 0\n"
-               "vdead_pdet xdut.xbias.pdet vdd 0\nvdead_ndet xdut.xbias.ndet 0 0\n",
+    # both bias loops held in their zero-current state, as an unstarted or broken cell leaves them:
+    # each gate line shorted to its rail through 10 ohm, since with ideal sources ngspice stopped
+    # near the verdict strobe (tt, sample 2) with timestep too small, naming a source's current
+    DEAD_BIAS: "rdead_pgate xdut.xbias.pgate vdd 10\nrdead_ngate xdut.xbias.ngate 0 10\n"
+               "rdead_pdet xdut.xbias.pdet vdd 10\nrdead_ndet xdut.xbias.ndet 0 10\n",
     NO_TONE: "",
 }
 
@@ -69,8 +71,10 @@ def verdict(folder, length, defect, period, antenna_open):
     tone_peak = 0 if defect == NO_TONE else 0.3
     deck = preamble("selftest verdict", defect) + tester + "\n".join([
         "* trapezoidal steps, because gear at 40 steps a period shifts the lna's resonances and read its",
-        "* gain up to 0.4 db away from the ac gain that the shunt search sets",
-        ".option method=trap",
+        "* gain up to 0.4 db away from the ac gain that the shunt search sets. 30 steps a period of the",
+        "* tone and reltol 1e-3 move the detector difference by 0.21 mv (0.014 db) from 40 steps and",
+        "* reltol 1e-4, at tt, 14.5 db, sample 1, for 100 s of cpu in place of 177 s",
+        ".option method=trap reltol=1e-3",
         ".param frame=0",
         f".param tester_period={period:.6g}",
         f".param tone_peak={tone_peak}",
@@ -80,7 +84,7 @@ def verdict(folder, length, defect, period, antenna_open):
         f"rant ant rfin {'1g' if antenna_open else '50'}",
         ".control",
         f"save v(cmp_clk) v(pass_out) v(done_out) v(vdd) v(xdut.det_lna) v(xdut.det_ref) {CHECK}",
-        "tran 10p $&tester_end 0 10.25p",
+        "tran 10p $&tester_end 0 13.66p",
         f"let check_trace = {CHECK}",
         "let check_current = check_trace[0]",
         "let detector_difference = v(xdut.det_lna) - v(xdut.det_ref)",
@@ -140,8 +144,10 @@ def main():
     print(f"gain_set_db = {gain:.4f}")
 
     check, check_difference, difference, passed, done = verdict(folder, length, defect, period, bool(antenna_open))
-    # a different mismatch draw in the verdict run would make the search meaningless
-    if abs(check - checks[-1]) > 1e-6 * abs(checks[-1]) + 1e-12:
+    # a different mismatch draw in the verdict run would make the search meaningless. Two operating
+    # points of one draw agree to the solver's tolerance (the header's reltol of 1e-4; 3.3e-5 was
+    # seen at tt, 14.5 dB, sample 8), while m1's current differs by some 8% from draw to draw
+    if abs(check - checks[-1]) > 1e-3 * abs(checks[-1]) + 1e-12:
         raise ngspice.SimulationError(f"the verdict run drew other mismatch than the search: {check:.9g} A against {checks[-1]:.9g} A")
     print(f"cmp_check_mv = {check_difference:.4f}")
     print(f"cmp_difference_mv = {difference:.4f}")

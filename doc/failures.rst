@@ -194,3 +194,20 @@ separate instances and its floating nets, each tied to ground through 1e15 ohm, 
 tried apart: the floating nets' paths alone made the difference, and at 1e9 ohm the run
 took its usual time with the same verdict (281.11 mV at tt both ways). The project's
 merged extraction keeps every capacitance and gives floating nets 1e9 ohm.
+
+Self-test runs that gave no value in the clean CI run
+-----------------------------------------------------
+
+The clean run of the landed revision ended with two self-test runs that gave no value,
+and so no verdict line for their rows.
+
+- tt, 14.5 dB, sample 8: the bench's own check that the verdict run draws the same
+  mismatch as the shunt search stopped it, because the two operating points of M1's
+  current differed by 3.3e-5 of their value against an allowance of 1e-6. The solver
+  stops its Newton steps at reltol 1e-4, so the allowance was tighter than the
+  operating points it compared. It is now 1e-3; another draw moves M1's current by
+  some 8% (5.6 to 7.4 mA over the eight tt samples).
+- tt, dead bias, sample 2: ngspice stopped near the verdict strobe with 'timestep too
+  small', naming the current of the ideal 0 V source that held a gate line of the bias
+  cell at its rail. The defect now shorts each gate line to its rail through 10 ohm,
+  which holds the loops off as hard; the same sample then ran to its verdict (fail).
