@@ -9,7 +9,7 @@ LAYOUT_CELLS := lna_core lna_bias st_switch
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all build rtl layout extracted layout_png test signoff sim threshold gmid mismatch_300 clean
+.PHONY: all build rtl layout extracted layout_png test signoff sim threshold gmid mismatch_300 crossed clean
 
 all: build test signoff
 
@@ -68,6 +68,15 @@ layout_png: layout
 
 # 300 mismatch samples at the tightest corner of each self-test row, then their margins in dB
 mismatch_300: build
-	signoff sim benches/mismatch.toml selftest -j $(CORES) --out build/mismatch
-	$(PYTHON) -m maavik.mismatch build/mismatch/spec/selftest --corner ss_cold --target 17.5 --expect pass
-	$(PYTHON) -m maavik.mismatch build/mismatch/spec/selftest --corner ff_hot --target 14.5 --expect fail
+	signoff sim benches/mismatch.toml selftest --corner ss_cold --at target_gain_db=17.5 -j $(CORES) --out build/mismatch_ss_cold
+	signoff sim benches/mismatch.toml selftest --corner ff_hot --at target_gain_db=14.5 -j $(CORES) --out build/mismatch_ff_hot
+	$(PYTHON) -m maavik.mismatch build/mismatch_ss_cold/spec/selftest --corner ss_cold --target 17.5 --expect pass
+	$(PYTHON) -m maavik.mismatch build/mismatch_ff_hot/spec/selftest --corner ff_hot --target 14.5 --expect fail
+
+# the blocks' short benches at pairings of process, supply, temperature and passives that the
+# five sign-off corners leave out, no mismatch
+CROSSED := ss_cold_hv,ff_hot_lv,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ff_hot_wcs
+crossed: build
+	signoff sim benches/crossed.toml lna_ac lna_noise lna_sp startup lna_bias_current st_switch_ron --corner $(CROSSED) -j $(CORES) --out build/crossed_short
+	signoff sim benches/crossed.toml top --corner $(CROSSED) -j $(CORES) --out build/crossed_top
+	signoff sim benches/crossed.toml selftest --corner $(CROSSED) --at target_gain_db=0,17.5,14.5 -j $(CORES) --out build/crossed_selftest

@@ -233,9 +233,8 @@ from a second reader who had no part in the design.
        state that the test is specified with the port terminated in 50 ohm, with
        the measured shift for an open port.
      - The project's row selftest_open_port_14p5 (8 samples at ff_hot, port open,
-       gain shunted to 14.5 dB, must fail). The open-port thresholds of
-       ``make threshold ANTENNA=open`` are not recorded for this revision and stand
-       in the pending list.
+       gain shunted to 14.5 dB, must fail). ``make threshold ANTENNA=open`` at five
+       corners, in the README: the open port lowers the threshold by 0.46 to 0.59 dB.
    * - L2
      - det_lna was still rising by about 0.4 mV/ns at the verdict strobe. With 96
        cycles in place of 24 (what a 25 MHz tester gives) the threshold moved by
@@ -247,9 +246,9 @@ from a second reader who had no part in the design.
        ripple, in phase with rfout, onto the detector. The first pole's capacitor
        is 75 fF (about 29 ns with the comparator and filter behind it) and the
        ripple filter 60 kohm with 37 fF. The tester clock is a bench parameter.
-     - ``make threshold TESTER_MHZ=25`` at tt against the 100 MHz threshold, in the
-       README. The same at ff_hot is not recorded for this revision and stands in
-       the pending list.
+     - ``make threshold TESTER_MHZ=25`` at tt and ff_hot against the 100 MHz
+       thresholds, in the README: 16.01 against 16.00 dB and 15.90 against
+       15.88 dB.
    * - L3
      - Each comparator strobe lifts both detector outputs by 130 to 180 mV. The
        share that comes from mismatch of the pair's capacitances is not in the
