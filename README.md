@@ -88,7 +88,9 @@ Any other opcode is ignored, and so is sdi while a test runs.
 Every bench feeds vdd through one supply model, a bond wire of 1 nH and 0.2 ohm
 (`benches/supply.inc`). vss, and with it the source winding's return, is the die's
 exposed-pad ground, taken as a low-inductance ground. The self-test is specified with
-the antenna port terminated in 50 ohm and a tester clock from 25 to 100 MHz.
+the antenna port terminated in 50 ohm and a tester clock from 25 to 100 MHz. With the
+port left open the threshold falls by 0.46 to 0.59 dB over the five corners, and the
+project's row selftest_open_port_14p5 holds the 14.5 dB case to a fail at ff_hot.
 
 ## Views
 
@@ -112,79 +114,116 @@ are drawn in `doc/lna_core_layout.png`, `doc/lna_bias_layout.png` and
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone of the revision that last
-changed a circuit, layout, bench or configuration, with lna_core, lna_bias and
-st_switch simulated from their merged extractions and every other block from its
-schematic with estimated wire loads. Band figures are the worst point from 2.400 to
-2.4835 GHz. In that run the configurations of lna_core and lna_bias ended in SIGNOFF
-PASS (DRC clean, LVS matched, their rows met, and lna_core's planted layout fault
-caught), and st_switch's did so in its own `signoff run`.
+The figures below come from the clean `.ci/run` of commit 14f8170, with lna_core,
+lna_bias and st_switch simulated from their merged extractions and every other block
+from its schematic with estimated wire loads. signoff's own table calls each row "met
+on the schematic", because the benches also hold blocks that are not drawn. Band
+figures are the worst point from 2.400 to 2.4835 GHz. In that run the configurations
+of lna_bias, lna_core and st_switch ended in SIGNOFF PASS (DRC clean, LVS matched,
+their rows met, and lna_core's planted layout fault caught), and the whole-circuit
+configuration in SIGNOFF OPEN, with every row met except the rows of the model, the
+logic and the flow, which are not built yet, and its planted start-up fault caught.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Gain, dB (lna_ac) | 18 min | 22.68 | 23.29 | 23.21 | 20.79 | 20.84 |
-| Noise figure, dB (lna_noise) | 3.5 max | 1.37 | 1.13 | 1.65 | 1.09 | 1.59 |
-| S11, dB (lna_sp) | -8 max | -12.4 | -14.7 | -14.3 | -11.2 | -10.7 |
-| Rollett K, 0.1 to 10 GHz (lna_sp) | 1 min | 9.4 | 11.7 | 9.8 | 9.5 | 8.1 |
+| Gain, dB (lna_ac) | 18 min | 22.44 | 22.86 | 22.78 | 20.60 | 20.68 |
+| Noise figure, dB (lna_noise) | 3.5 max | 1.35 | 1.11 | 1.62 | 1.07 | 1.56 |
+| S11, dB (lna_sp) | -8 max | -14.1 | -17.2 | -16.7 | -12.4 | -11.9 |
+| Rollett K, 0.1 to 10 GHz (lna_sp) | 1 min | 9.5 | 11.8 | 9.9 | 9.6 | 8.2 |
 | mu, 0.1 to 10 GHz (lna_sp, no row) | | 1.013 | 1.013 | 1.013 | 1.013 | 1.013 |
-| Reverse isolation, dB (lna_sp, stretch) | 30 min | 40.1 | 41.2 | 39.7 | 41.5 | 40.2 |
+| Reverse isolation, dB (lna_sp, stretch) | 30 min | 40.0 | 41.1 | 39.7 | 41.4 | 40.1 |
 | M1's gm, mS (lna_ac, the project's row) | 57.2 to 77.4 | 67.3 | 61.8 | 60.8 | 72.6 | 72.4 |
-| Whole circuit, gain at 2.44 GHz in transient, dB (top) | 18 min | 23.22 | 23.53 | 23.48 | 21.52 | 21.61 |
+| Whole circuit, gain at 2.44 GHz in transient, dB (top) | 18 min | 22.90 | 23.14 | 23.07 | 21.27 | 21.38 |
 | Self-test at the design's gain, samples passing (selftest) | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
 | Self-test with the gain shunted to 17.5 dB, samples passing | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
-| Self-test with the gain shunted to 14.5 dB, samples passing | none pass | 0 of 8 |  |  |  |  |
-| Self-test with the bias cell held off, samples passing | none pass |  |  |  |  |  |
-| Self-test without the tone, samples passing | none pass |  |  |  |  |  |
-| Self-test at 14.5 dB with the antenna port open, samples passing | none pass |  |  |  |  |  |
+| Self-test with the gain shunted to 14.5 dB, samples passing | none pass | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
+| Self-test with the bias cell held off, samples passing | none pass | 0 of 4 | | | | 0 of 4 |
+| Self-test without the tone, samples passing | none pass | 0 of 4 | | | | 0 of 4 |
+| Self-test at 14.5 dB with the antenna port open, samples passing | none pass | | | | | 0 of 8 |
 
 | Row | Limit | Figure | Conditions |
 |---|---|---|---|
 | Power (power) | 11 mW max | 8.37 mW | tt, 1.2 V, 27 C, self-test off |
 | Start-up (startup) | 2 us max | 0.63, 0.80, 0.48 us | tt, ss_cold, ff_cold at 1.08 V and -40 C, worse of the 200 ns and 1 ms ramps |
-| Noise figure at tt (stretch) | 2.8 dB max | 1.37 dB | tt |
+| Noise figure at tt (stretch) | 2.8 dB max | 1.35 dB | tt |
 
-The self-test counts are those the run had finished when this was written, every one
-as its row requires. A blank cell is a corner that the row does not run or that had not
-run yet, and the run's own verdict line was not seen.
-
-The rows of the Verilog-A model (IIP3 and the model's agreement with the
-transistors), the sequencer's own testbench, its reset test and its OpenROAD flow
-are not built yet. They and the other open items stand in `signoff/pending`, so the
-run ends in SIGNOFF OPEN at best.
+A blank cell is a corner that the row does not run. The rows of the Verilog-A model
+(IIP3 and the model's agreement with the transistors), the sequencer's own testbench,
+its reset test and its OpenROAD flow are not built yet. They and the other open items
+stand in `signoff/pending`, so the run ends in SIGNOFF OPEN at best.
 
 ## Records
 
 These come from make targets and design benches run beside the sign-off run, each
-named with the view it simulated. The threshold searches ran while st_switch was being
-drawn, on its schematic, and its estimated wire loads were removed while some of them
-ran.
+named with the view it simulated. The threshold, mismatch and crossed-corner records
+ran on the circuit and benches of commit 14f8170, the others on the same circuit
+before the self-test bench's integration settings changed. The threshold searches run `benches/design.toml`,
+which simulates lna_core and st_switch from their merged extractions and lna_bias from
+its schematic, with no mismatch.
 
 | Record | Figure | Run and view |
 |---|---|---|
-| Self-test threshold, tester at 100 MHz, port at 50 ohm, no mismatch | tt 16.07, ss_cold 16.17, ss_hot 16.18, ff_cold 15.98, ff_hot 15.96 dB | `make threshold CORNER=...`, lna_core extracted, lna_bias and st_switch schematic |
-| Self-test threshold, tester at 25 MHz | tt 16.05 dB, 0.02 dB under the 100 MHz figure | `make threshold CORNER=tt TESTER_MHZ=25`, same views |
-| Self-test threshold, antenna port open | ff_hot 15.45 dB, against 15.96 dB with the port terminated (0.82 dB apart in the first whole circuit); other corners not recorded | `make threshold CORNER=ff_hot ANTENNA=open`, lna_core and st_switch extracted, lna_bias schematic |
+| Self-test threshold, tester at 100 MHz, port at 50 ohm | tt 16.00, ss_cold 16.12, ss_hot 16.12, ff_cold 15.91, ff_hot 15.88 dB | `make threshold CORNER=...` |
+| Self-test threshold, tester at 25 MHz, port at 50 ohm | tt 16.01, ff_hot 15.90 dB, 0.007 and 0.011 dB over the 100 MHz figures | `make threshold CORNER=... TESTER_MHZ=25` |
+| Self-test threshold, tester at 100 MHz, antenna port open | tt 15.49, ss_cold 15.56, ss_hot 15.53, ff_cold 15.45, ff_hot 15.40 dB, 0.46 to 0.59 dB under the terminated figures | `make threshold CORNER=... ANTENNA=open` |
+| Mismatch samples at 17.5 dB, ss_cold | 300 of 300 pass, threshold sigma 0.087 dB, highest sample threshold 0.96 dB under 17.5 dB | `make mismatch_300`, all three blocks extracted |
+| Mismatch samples at 14.5 dB, ff_hot | samples 1 to 135 of 300 run, none passes, threshold sigma 0.30 dB, lowest sample threshold 0.85 dB over 14.5 dB | `make mismatch_300`, stopped after 135 samples for lack of time |
 | Supply power at ff_hot, 1.32 V, 85 C | 11.88 mW (14.9 mW before the bias was rebuilt) | bench power at ff_hot, all three blocks extracted |
 | Start-up devices' current once the loops run | at most 0.5 pA at ss_cold, 1.12 nA at ff_hot (detector loop's sense and hold) | design bench startup_branch, schematic, end of both ramps |
 | Receive figures at tt, lna_core extracted finger by finger against merged | gain 21.34 against 22.60 dB, S11 -15.4 against -18.7 dB, noise figure 1.54 against 1.32 dB | benches lna_ac, lna_sp, lna_noise at tt, lna_bias schematic |
-| 300 mismatch samples | not run | `make mismatch_300`, about 600 self-test runs of 170 s of CPU each |
+
+The mismatch margins convert each sample's comparator input difference at the verdict
+strobe to dB through the detector slope at the target gain (31.8 mV/dB at ss_cold and
+17.5 dB, 9.7 mV/dB at ff_hot and 14.5 dB, from two runs without mismatch 0.5 dB either
+side). The ss_cold samples ran under the make target's earlier form, one `signoff sim`
+of both rows that was stopped once the ss_cold row was complete. The ff_hot samples ran
+under its present form, and the three runs that the stop cut short were left out of
+the summary.
 
 The finger-by-finger reading is lower, as signoff's own note on such simulations (up
 to 20% more gate capacitance than the multi-finger model) leads one to expect. The
 rows judge the merged netlist, and at tt they hold either way.
 
+### Crossed corners
+
+The five sign-off corners pair slow devices with low supply and fast devices with high
+supply, and the passives with the devices. `make crossed` runs each block's short
+benches once at six other pairings inside 1.08 to 1.32 V and -40 to 85 C, with no
+mismatch and the drawn blocks extracted (`benches/crossed.toml`). No figure missed its
+limit and no block stopped working there, so no case was added as a row.
+
+| Crossing | Process, supply, temperature, passives | Gain min, dB | NF max, dB | S11 max, dB | K min | M1's gm, mS | Start-up, us | Bias current, uA | Series switch, ohm | Top gain, dB |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | ss, 1.32 V, -40 C, wcs | 22.97 | 1.10 | -16.5 | 12.4 | 63.7 | 0.77 | 74.1 | 0.64 | 23.25 |
+| ff_hot_lv | ff, 1.08 V, 85 C, bcs | 20.62 | 1.60 | -12.3 | 7.5 | 67.5 | 0.44 | 116.8 | 1.00 | 21.30 |
+| ss_cold_bcs | ss, 1.08 V, -40 C, bcs | 20.52 | 1.08 | -12.0 | 10.0 | 69.2 | 0.53 | 86.3 | 0.92 | 21.23 |
+| ss_hot_bcs | ss, 1.08 V, 85 C, bcs | 20.60 | 1.59 | -11.5 | 8.3 | 67.3 | 0.49 | 111.2 | 1.10 | 21.33 |
+| ff_cold_wcs | ff, 1.32 V, -40 C, wcs | 22.82 | 1.10 | -18.2 | 11.4 | 64.8 | 0.71 | 78.5 | 0.64 | 23.13 |
+| ff_hot_wcs | ff, 1.32 V, 85 C, wcs | 22.84 | 1.59 | -17.6 | 9.7 | 64.6 | 0.66 | 99.4 | 0.81 | 23.11 |
+
+The limits are those of the sign-off rows: gain 18 dB, noise figure 3.5 dB, S11 -8 dB,
+K 1, M1's gm 57.2 to 77.4 mS, start-up 2 us, bias current 60 to 140 uA and the series
+switch 2.5 ohm. Bench top passed its self-test at every crossing. Bench selftest
+passed at the design's gain and at 17.5 dB and failed at 14.5 dB at every crossing.
+Interpolated in power between its 14.5 and 17.5 dB runs, the threshold lies at
+16.16, 15.90, 15.89, 15.87, 16.17 and 16.15 dB in the order of the table, inside
+16.0 +- 0.4 dB (the same interpolation gives 16.03 dB at tt, where the search
+gives 16.00 dB).
+
 ## Simulation cost
 
-One self-test run at tt (shunt search and verdict, 362 ns of RF with the sequencer in
-d_cosim) took 161 s of CPU with all three drawn blocks extracted and merged, and 173 s
-with st_switch still a schematic, against 54 s in the first whole circuit. The bias
-cell's larger device count and the verdict run's changes lie behind the increase, and
-their shares were not measured apart. One top run took 160 s at tt. Finger by
-finger, lna_core's extraction alone took top to 551 s. The sign-off run of the three drawn blocks' configurations took
-under a minute each. The clean `.ci/run` of this revision had started the
-whole-circuit configuration's self-test rows at a rate of about 1.7 runs a minute on
-8 cores, so the whole run takes about 95 minutes, far over the 30 minute aim. Making
-it cheaper is on the pending list.
+A self-test run is a shunt search of four AC runs and one verdict transient of 362 ns
+with the tone at 30 steps a period, trapezoidal, at reltol 1e-3, and the sequencer in
+d_cosim. At tt it takes about 100 s of CPU for the verdict and 6 to 20 s of wall
+time for the search, with all three drawn blocks extracted and merged. About three quarters of the
+verdict's time goes to loading the device equations, 3 Newton iterations a time point,
+so the cost follows the iteration count and not the matrix size (KLU saved 4%). At 40
+steps a period and reltol 1e-4 the verdict took 177 s, and the detector difference at
+the verdict strobe differed by 0.21 mV (0.014 dB of threshold). Finger by finger,
+lna_core's extraction alone took bench top from 160 s to 551 s. The clean `.ci/run`
+of commit 14f8170 took 36 minutes on 8 cores, 33 of them in the whole-circuit rows,
+against 46 minutes for the revision before, so it is still over the 30 minute aim.
+Two short runs of the mismatch summary shared the machine for its first six minutes.
 
 ## Use
 
@@ -199,7 +238,8 @@ through sign-off:
 and prints the list of open items, `signoff/pending`. While designing,
 `make sim BENCH=lna_noise CORNER=ss_hot` runs one bench at one corner.
 `make threshold CORNER=tt` finds the gain at which the self-test verdict flips, with
-mismatch off, and takes `TESTER_MHZ=25` and `ANTENNA=open`. `make mismatch_300` runs
+mismatch off, and takes `TESTER_MHZ=25` and `ANTENNA=open`. `make crossed` runs the
+blocks' short benches at the crossed corners. `make mismatch_300` runs
 300 mismatch samples of the two tightest self-test rows and prints their pass count,
 the threshold's sigma and the worst sample's margin.
 
