@@ -157,7 +157,7 @@ stand in `signoff/pending`, so the run ends in SIGNOFF OPEN at best.
 These come from make targets and design benches run beside the sign-off run, each
 named with the view it simulated. The threshold, mismatch and crossed-corner records
 ran on the circuit and benches of commit 14f8170, the others on the same circuit in
-an earlier session. The threshold searches run `benches/design.toml`, which simulates
+earlier runs. The threshold searches run `benches/design.toml`, which simulates
 lna_core and st_switch from their merged extractions and lna_bias from its schematic,
 with no mismatch.
 
