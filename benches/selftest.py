@@ -145,9 +145,9 @@ def main():
 
     check, check_difference, difference, passed, done = verdict(folder, length, defect, period, bool(antenna_open))
     # a different mismatch draw in the verdict run would make the search meaningless. Two operating
-    # points of one draw agree to the solver's tolerance (the header's reltol of 1e-4; 3.3e-5 was
-    # seen at tt, 14.5 dB, sample 8), while m1's current differs by some 8% from draw to draw
-    if abs(check - checks[-1]) > 1e-3 * abs(checks[-1]) + 1e-12:
+    # points of one draw agree only to the solver's tolerance (the search's reltol of 1e-4; up to
+    # 6e-6 over 597 runs), while m1's current differs by some 8% from draw to draw
+    if abs(check - checks[-1]) > 1e-4 * abs(checks[-1]) + 1e-12:
         raise ngspice.SimulationError(f"the verdict run drew other mismatch than the search: {check:.9g} A against {checks[-1]:.9g} A")
     print(f"cmp_check_mv = {check_difference:.4f}")
     print(f"cmp_difference_mv = {difference:.4f}")

@@ -205,8 +205,10 @@ and so no verdict line for their rows.
   mismatch as the shunt search stopped it, because the two operating points of M1's
   current differed by 3.3e-5 of their value against an allowance of 1e-6. The solver
   stops its Newton steps at reltol 1e-4, so the allowance was tighter than the
-  operating points it compared. It is now 1e-3; another draw moves M1's current by
-  some 8% (5.6 to 7.4 mA over the eight tt samples).
+  operating points it compared. It is now the search's reltol, 1e-4. Over 597 later
+  runs (sign-off, mismatch and crossed corners) the two operating points differed by
+  at most 6e-6, while another draw moves M1's current by some 8% (5.6 to 7.4 mA over
+  the eight tt samples).
 - tt, dead bias, sample 2: ngspice stopped near the verdict strobe with 'timestep too
   small', naming the current of the ideal 0 V source that held a gate line of the bias
   cell at its rail. The defect now shorts each gate line to its rail through 10 ohm,
