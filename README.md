@@ -114,7 +114,7 @@ are drawn in `doc/lna_core_layout.png`, `doc/lna_bias_layout.png` and
 
 ## Results
 
-The figures below come from the clean `.ci/run` of commit 14f8170, with lna_core,
+The figures below come from the clean `.ci/run` of commit 65ce051, with lna_core,
 lna_bias and st_switch simulated from their merged extractions and every other block
 from its schematic with estimated wire loads. signoff's own table calls each row "met
 on the schematic", because the benches also hold blocks that are not drawn. Band
@@ -221,9 +221,9 @@ so the cost follows the iteration count and not the matrix size (KLU saved 4%). 
 steps a period and reltol 1e-4 the verdict took 177 s, and the detector difference at
 the verdict strobe differed by 0.21 mV (0.014 dB of threshold). Finger by finger,
 lna_core's extraction alone took bench top from 160 s to 551 s. The clean `.ci/run`
-of commit 14f8170 took 36 minutes on 8 cores, 33 of them in the whole-circuit rows,
-against 46 minutes for the revision before, so it is still over the 30 minute aim.
-Two short runs of the mismatch summary shared the machine for its first six minutes.
+of commit 65ce051 took 32 minutes on 8 cores (1924 s), 30 of them in the
+whole-circuit rows, against 46 minutes for the revision before the verdict's settings
+changed, so it is still over the 30 minute aim.
 
 ## Use
 
