@@ -9,7 +9,7 @@ LAYOUT_CELLS := lna_core lna_bias st_switch
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all build rtl layout extracted layout_png test signoff sim threshold gmid mismatch_300 crossed clean
+.PHONY: all build rtl layout extracted layout_png test signoff sim threshold gmid mismatch_300 crossed flow plots clean
 
 all: build test signoff
 
@@ -80,3 +80,12 @@ crossed: build
 	signoff sim benches/crossed.toml lna_ac lna_noise lna_sp startup lna_bias_current st_switch_ron --corner $(CROSSED) -j $(CORES) --out build/crossed_short
 	signoff sim benches/crossed.toml top --corner $(CROSSED) -j $(CORES) --out build/crossed_top
 	signoff sim benches/crossed.toml selftest --corner $(CROSSED) --at target_gain_db=0,17.5,14.5 -j $(CORES) --out build/crossed_selftest
+
+# the sequencer through the kit's OpenROAD flow, timed at the slow and fast corners
+flow:
+	bash flow/run.sh
+
+# datasheet curves of the receive benches at the five corners, and the self-test thresholds
+plots: build
+	signoff sim $(CONFIG) lna_ac lna_sp lna_noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(CORES) --out build/plots
+	$(PYTHON) doc/plots.py build/plots

@@ -19,5 +19,10 @@ ac lin 35 2.4g 2.4835g
 let gain = vdb(rfout) - vdb(rfin)
 meas ac gain_min_db min gain from=2.4e9 to=2.4835e9
 meas ac gain_2g44_db find gain at=2.44e9
+
+* datasheet curve
+ac lin 91 2.0g 2.9g
+let gain = vdb(rfout) - vdb(rfin)
+wrdata gain.txt gain
 .endc
 .end

@@ -12,5 +12,10 @@ rant ant rfin 50 noisy=0
 noise v(rfout) vant lin 18 2.4g 2.4835g
 setplot noise1
 wrdata noise.txt inoise_spectrum
+
+* datasheet curve, wider than the band
+noise v(rfout) vant lin 91 2.0g 2.9g
+setplot noise3
+wrdata noise_wide.txt inoise_spectrum
 .endc
 .end

@@ -60,7 +60,7 @@ module st_sequencer (
                             done <= 1'b0;
                         end else begin
                             state <= IDLE;
-                                        end
+                        end
                     end
                 end
 
@@ -87,7 +87,7 @@ module st_sequencer (
                 STROBE: begin
                     cmp_clk <= 1'b0;
                     st_en <= 1'b0;
-                            pass <= cmp_out && reference_seen;
+                    pass <= cmp_out && reference_seen;
                     done <= 1'b1;
                     state <= IDLE;
                 end
