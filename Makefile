@@ -9,11 +9,11 @@ LAYOUT_CELLS := lna_core lna_bias st_switch
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all build rtl layout extracted layout_png test signoff sim threshold gmid mismatch_300 crossed flow plots clean
+.PHONY: all build rtl layout extracted layout_png test signoff sim threshold gmid mismatch_300 crossed flow plots osdi two_tone clean
 
 all: build test signoff
 
-build: rtl layout extracted
+build: rtl layout extracted osdi
 
 rtl: $(SEQUENCER_VVP)
 
@@ -30,6 +30,14 @@ extracted: $(LAYOUT_CELLS:%=build/extracted/%_merged.spice)
 build/extracted/%_merged.spice: build/layout/%.gds spice/%.spice signoff/%.toml maavik/fingers.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) -m maavik.fingers build/extracted/$*.spice $@
+
+# the lna's verilog-a model, which [spice] osdi loads into every simulation
+MODEL_OSDI := build/maavik_lna.osdi
+osdi: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/maavik_lna.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
 
 $(SEQUENCER_VVP): rtl/st_sequencer.sv rtl/st_sequencer_cosim.sv
 	mkdir -p $(dir $@)
@@ -89,3 +97,7 @@ flow:
 plots: build
 	signoff sim $(CONFIG) lna_ac lna_sp lna_noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(CORES) --out build/plots
 	$(PYTHON) doc/plots.py build/plots
+
+# two tones on the transistors at tt against the model's iip3, into build/two_tone
+two_tone: build
+	$(PYTHON) benches/two_tone.py --out build/two_tone

@@ -83,7 +83,7 @@ def verdict(folder, length, defect, period, antenna_open):
         # an open port keeps a gigaohm so that rfin still has a dc path
         f"rant ant rfin {'1g' if antenna_open else '50'}",
         ".control",
-        f"save v(cmp_clk) v(pass_out) v(done_out) v(vdd) v(xdut.det_lna) v(xdut.det_ref) {CHECK}",
+        f"save v(cmp_clk) v(cmp_out) v(pass_out) v(done_out) v(vdd) v(xdut.det_lna) v(xdut.det_ref) {CHECK}",
         "tran 10p $&tester_end 0 13.66p",
         f"let check_trace = {CHECK}",
         "let check_current = check_trace[0]",
@@ -92,18 +92,24 @@ def verdict(folder, length, defect, period, antenna_open):
         "meas tran check_v find detector_difference at=$&t_check",
         "meas tran t_strobe when v(cmp_clk)=0.6 rise=2",
         "meas tran difference_v find detector_difference at=$&t_strobe",
+        f"let t_decided = t_check + {period / 2:.6g}",
+        "meas tran decided_v find v(cmp_out) at=$&t_decided",
+        "let reference_won = decided_v lt 0.5*v(vdd)[0]",
+        "let t_kick = t_strobe + 100e-12",
+        "meas tran kick_v find detector_difference at=$&t_kick",
         "let cmp_check_mv = check_v*1e3",
         "let cmp_difference_mv = difference_v*1e3",
+        "let cmp_kick_mv = (kick_v - difference_v)*1e3",
         "meas tran pass_v find v(pass_out) at=$&tester_verdict",
         "meas tran done_v find v(done_out) at=$&tester_verdict",
         "let pass = pass_v gt 0.5*v(vdd)[0]",
         "let done = done_v gt 0.5*v(vdd)[0]",
-        "print check_current cmp_check_mv cmp_difference_mv pass done",
+        "print check_current cmp_check_mv reference_won cmp_difference_mv cmp_kick_mv pass done",
         ".endc",
         ".end",
         "",
     ])
-    names = ("check_current", "cmp_check_mv", "cmp_difference_mv", "pass", "done")
+    names = ("check_current", "cmp_check_mv", "reference_won", "cmp_difference_mv", "cmp_kick_mv", "pass", "done")
     return ngspice.need(ngspice.run(deck, folder, "verdict"), *names)
 
 
@@ -143,14 +149,16 @@ def main():
         length, gain = None, gain_at(None)
     print(f"gain_set_db = {gain:.4f}")
 
-    check, check_difference, difference, passed, done = verdict(folder, length, defect, period, bool(antenna_open))
+    check, check_difference, reference_won, difference, kick, passed, done = verdict(folder, length, defect, period, bool(antenna_open))
     # a different mismatch draw in the verdict run would make the search meaningless. Two operating
     # points of one draw agree only to the solver's tolerance (the search's reltol of 1e-4; up to
     # 6e-6 over 597 runs), while m1's current differs by some 8% from draw to draw
     if abs(check - checks[-1]) > 1e-4 * abs(checks[-1]) + 1e-12:
         raise ngspice.SimulationError(f"the verdict run drew other mismatch than the search: {check:.9g} A against {checks[-1]:.9g} A")
     print(f"cmp_check_mv = {check_difference:.4f}")
+    print(f"reference_won = {reference_won:g}")
     print(f"cmp_difference_mv = {difference:.4f}")
+    print(f"cmp_kick_mv = {kick:.4f}")
     print(f"pass = {passed:g}")
     print(f"done = {done:g}")
 

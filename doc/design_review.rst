@@ -82,8 +82,11 @@ the design, and the last column names the test or run that covers it today.
      - moderate
      - An accepted 8'hA5 clears done and pass first, other opcodes are ignored,
        sdi is ignored during a test, and rst_n returns to idle at any time.
-     - The sequencer RTL carries the rules. Its self-checking bench is not built
-       yet and is on the pending list.
+     - Bench logic (``benches/st_sequencer_tb.sv``), row logic_bench: back-to-back
+       8'hA5 with done polled every cycle, one-cycle sdi glitches around done, 8'hA5
+       and wrong opcodes during the wait, and rst_n in every state, 0 failures. The
+       planted fault ``stale_verdict`` (done and pass no longer cleared by 8'hA5) is
+       caught.
    * - R8
      - A square-law detector at 100 mV overdrive turns 1 mV of offset into 0.43 dB,
        so a small detector gives 2 dB sigma.
@@ -254,10 +257,12 @@ from a second reader who had no part in the design.
        share that comes from mismatch of the pair's capacitances is not in the
        kit's mismatch model and is bounded by no run.
      - moderate
-     - Not built yet. Bench selftest is to print the differential step of the
-       detector outputs in the 100 ps after the verdict strobe, and the kick is to
-       be reduced at its cause where it is not small against the detector slope.
-     - Not built yet, on the pending list with the comparator work.
+     - Bench selftest prints the differential step of the detector outputs in the
+       100 ps after the verdict strobe (cmp_kick_mv). At the threshold it is a
+       fraction of a tenth of a dB, so the pair was left as it is.
+     - The project's row selftest_kick: 8 samples at tt with the gain set to
+       16.0 dB, within +-0.35 mV, a quarter of the detector difference for 0.1 dB
+       at ff_hot (13.8 mV/dB). FIGURES_L3
    * - L4
      - A two-tone transient on the transistors gives lower and upper IM3 products
        3 to 5 dB apart, which a memoryless cubic cannot show, so the model's IIP3
@@ -291,11 +296,16 @@ from a second reader who had no part in the design.
        while .noise gives about 0.39 mV rms across the detector outputs, so such a
        die could pass in 9 to 25% of tests.
      - moderate
-     - Not built yet. The first strobe is to be made decisive for a dead path, for
-       example by a switched offset of a few mV towards the LNA side during the
-       reference check.
-     - Not built yet, on the pending list with the comparator work. Rows
-       selftest_dead_bias and selftest_no_tone stay met without noise.
+     - While st_en is low, a switch in the comparator loads nodep, so that equal
+       inputs read as the LNA ahead by 3.6 to 15 mV over corners (comparator bench
+       with 60 kohm inputs). A dead path then loses the reference check, and passes
+       only if the noise difference between the two strobes exceeds that offset.
+       A live reference still wins the check by 47 mV or more.
+     - The project's rows selftest_dead_bias_check and selftest_no_tone_check
+       (reference_won, 4 samples at tt and ff_hot) and rows selftest_dead_bias and
+       selftest_no_tone. Design bench detector_noise estimates the noise difference
+       between the strobes from .noise at 0.60 (ss_cold), 0.75 (tt) and 0.88 mV
+       rms (ff_hot), which puts the offset 6 to 17 of those apart.
    * - L8
      - M1 carried 3.46 mA at ss_cold and 10.96 mA at ff_hot, and its gm spanned
        -29% to +32% about tt, because the replica's Vds was its Vgs while M1's was

@@ -213,3 +213,43 @@ and so no verdict line for their rows.
   small', naming the current of the ideal 0 V source that held a gate line of the bias
   cell at its rail. The defect now shorts each gate line to its rail through 10 ohm,
   which holds the loops off as hard; the same sample then ran to its verdict (fail).
+
+Reference check offset reversed by the kick
+-------------------------------------------
+
+The first switched offset put a small input device (3/0.75 um) beside the reference
+side of the comparator pair, switched from the tail while st_en was low, with an
+always-off copy on the other side. With the 1 kohm inputs of the comparator's own
+bench it moved the trip point by 9.1 mV towards the LNA side at tt, ss_cold and ff_hot.
+In the whole circuit the no-tone dice then passed, because the detector outputs sit
+behind 60 kohm: at the reference check the switched device's channel kicked det_ref
+17 mV further than det_lna during the evaluation, so the reference won. The offset now
+comes from a switch that loads nodep behind the pair, with no gate on a detector output.
+It moves the trip point by 3.6 (ss_cold), 8.3 (tt) and 15.0 mV (ff_hot) with 60 kohm
+inputs, and the no-tone and dead-bias dice lose the reference check.
+
+On the way, a device from tail to nodeq gated by st_en gave 1.0 mV at 0.3/2 um and
+27.6 mV at 0.3/1 um, too steep a law to hold over corners, and a MIM capacitor of
+1.5 fF behind the switch moved the trip point by more than 20 mV.
+
+Logic bench traps
+-----------------
+
+- Reset at time 0: with rst_n given its 0 by a declaration's initial value there is no
+  edge, so the asynchronous reset did not act until the first clock and the outputs
+  read x at 1 ns. The reset test drives rst_n from x to 0 at time 0. The whole-circuit
+  tester holds its reset low past the first clock edge, so it was not affected.
+- The first reset test counted 144 unknown outputs that were all 0, because Icarus 13's
+  ``$isunknown`` returned true for a 0 bit of an unpacked-array element. It now tests
+  packed vectors with ``=== 1'bx`` and ``=== 1'bz``.
+- Icarus 12 rejects an array literal assigned inside an automatic task, so the bench
+  assigns element by element and runs under both versions.
+
+Flow script traps
+-----------------
+
+- The flow script stopped before running with 'layer: unbound variable', because an
+  apostrophe in the message of a ``${FLOW_HOME:?...}`` expansion opened a quote that
+  ran into later lines. The message has no apostrophe now.
+- With HOME empty, yosys and KLayout wrote their state into ``/.local`` and
+  ``/.klayout``. The script points HOME at ``build/flow/home`` when it is empty.

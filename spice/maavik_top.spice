@@ -19,7 +19,7 @@ xbias vdd vss ibias_lna ibias_det lna_bias
 xswitch vdd vss tone rfin ref st_en_buf st_switch
 xdet_lna vdd vss rfout det_lna vdd ibias_det st_detector
 xdet_ref vdd vss ref det_ref vdd ibias_det st_detector
-xcmp vdd vss det_lna det_ref cmp_clk_buf cmp_out st_comparator
+xcmp vdd vss det_lna det_ref cmp_clk_buf st_en_buf cmp_out st_comparator
 
 * estimated wire loads
 xw_rfin rfin vss cparasitic c=20f

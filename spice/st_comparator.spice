@@ -1,5 +1,5 @@
 * self-test strongarm comparator with sr latch, pmos input for a low common mode
-.subckt st_comparator vdd vss inp inn clk out
+.subckt st_comparator vdd vss inp inn clk st_en out
 
 * clock
 xmckp clkb clk vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; drives tail and four resets
@@ -9,6 +9,17 @@ xmckn clkb clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 xmtail tail clkb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u ; tail switch, sized with the pair
 xminp nodep inp tail vdd sg13_lv_pmos w=24u l=0.75u ng=6 as=5.76p ad=4.56p ps=34.9u pd=26.3u ; 18 um2, 0.7 mV pair sigma
 xminn nodeq inn tail vdd sg13_lv_pmos w=24u l=0.75u ng=6 as=5.76p ad=4.56p ps=34.9u pd=26.3u ; matched to xminp
+
+* reference check offset
+* while st_en is low, xmofs hangs its channel and source on nodep, so that side integrates slower
+* and equal inputs read as the lna ahead by 3.6 to 15 mv. A dead path or a missing tone then fails
+* the reference check, which a live reference wins by 47 mv or more. An extra input device did the
+* same statically, but it kicked the detector outputs unequally and reversed the offset
+xmenp st_en_b st_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; local inverse of st_en
+xmenn st_en_b st_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; local inverse of st_en
+xmofs nodep st_en_b offset vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 8.3 mv at tt, a fraction of a femtofarad
+xmdum nodeq vss dummy vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; always off, matches xmofs's drain on nodeq
+
 xmlp outn outp nodep vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; cross-coupled pmos, 2 um2 so its offset stays under the pair's
 xmlq outp outn nodeq vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; matched to xmlp
 xmln outn outp vss vss sg13_lv_nmos w=4u l=0.26u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; cross-coupled nmos, 1 um2
