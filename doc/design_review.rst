@@ -56,7 +56,9 @@ the design, and the last column names the test or run that covers it today.
      - moderate
      - a1 and a3 are fitted together from a three-level transient sweep, and the
        row compares the model's AC gain with the transistors' AC gain.
-     - Not built yet: the model bench and its planted fault are on the pending list.
+     - Bench model, row model_agreement (0.009 to 0.029 dB over the five corners),
+       and the planted fault ``model_gain_against_emf``, the sweep reading the
+       antenna source node in place of rfin, which reads 6.11 dB at tt.
    * - R5
      - A fast supply ramp starts the bias loop through junction displacement current
        alone, so a cut start-up branch still passes a 200 ns ramp.
@@ -268,9 +270,12 @@ from a second reader who had no part in the design.
        3 to 5 dB apart, which a memoryless cubic cannot show, so the model's IIP3
        can read better than the worse product.
      - moderate
-     - Not built yet. The model's IIP3 is to be compared with a two-tone transient
-       on the transistors at tt, and the difference stated.
-     - Not built yet, on the pending list with the model.
+     - The model's IIP3 is compared with a two-tone transient on the transistors at
+       tt (``make two_tone``), both products, and the difference is stated in the
+       datasheet.
+     - ``make two_tone`` at tt: the products differ by 0.86 dB at -45 dBm a tone and
+       0.71 dB at -35 dBm, and the model (-12.28 dBm) reads 1.60 dB over the worse
+       product at -45 dBm and 2.45 dB under it at -35 dBm.
    * - L5
      - Rollett K above 1 proves unconditional stability only with |Delta| under 1.
      - minor
