@@ -263,8 +263,9 @@ from a second reader who had no part in the design.
        100 ps after the verdict strobe (cmp_kick_mv). At the threshold it is a
        fraction of a tenth of a dB, so the pair was left as it is.
      - The project's row selftest_kick: 8 samples at tt with the gain set to
-       16.0 dB, within +-0.35 mV, a quarter of the detector difference for 0.1 dB
-       at ff_hot (13.8 mV/dB). FIGURES_L3
+       16.0 dB, within +-0.25 mV, a quarter of the detector difference for 0.1 dB
+       at ff_hot (9.4 mV/dB). The clean sign-off run read -0.12 to -0.10 mV,
+       and single runs at 16.0 dB read 0.02 mV at ff_cold and 0.05 mV at ff_hot.
    * - L4
      - A two-tone transient on the transistors gives lower and upper IM3 products
        3 to 5 dB apart, which a memoryless cubic cannot show, so the model's IIP3
@@ -302,15 +303,16 @@ from a second reader who had no part in the design.
        die could pass in 9 to 25% of tests.
      - moderate
      - While st_en is low, a switch in the comparator loads nodep, so that equal
-       inputs read as the LNA ahead by 3.6 to 15 mV over corners (comparator bench
-       with 60 kohm inputs). A dead path then loses the reference check, and passes
-       only if the noise difference between the two strobes exceeds that offset.
-       A live reference still wins the check by 47 mV or more.
+       inputs read as the LNA ahead by 3.9 to 15.2 mV over corners (design bench
+       comparator_offset, 60 kohm inputs). A dead path then loses the reference
+       check, and passes only if the noise difference between the two strobes
+       exceeds that offset. A live reference still wins the check by 29.7 mV or more
+       in every sign-off sample.
      - The project's rows selftest_dead_bias_check and selftest_no_tone_check
        (reference_won, 4 samples at tt and ff_hot) and rows selftest_dead_bias and
        selftest_no_tone. Design bench detector_noise estimates the noise difference
        between the strobes from .noise at 0.60 (ss_cold), 0.75 (tt) and 0.88 mV
-       rms (ff_hot), which puts the offset 6 to 17 of those apart.
+       rms (ff_hot), which puts the offset 6.5 to 17.5 of those apart.
    * - L8
      - M1 carried 3.46 mA at ss_cold and 10.96 mA at ff_hot, and its gm spanned
        -29% to +32% about tt, because the replica's Vds was its Vgs while M1's was

@@ -225,8 +225,8 @@ In the whole circuit the no-tone dice then passed, because the detector outputs 
 behind 60 kohm: at the reference check the switched device's channel kicked det_ref
 17 mV further than det_lna during the evaluation, so the reference won. The offset now
 comes from a switch that loads nodep behind the pair, with no gate on a detector output.
-It moves the trip point by 3.6 (ss_cold), 8.3 (tt) and 15.0 mV (ff_hot) with 60 kohm
-inputs, and the no-tone and dead-bias dice lose the reference check.
+It moves the trip point by 3.9 (ss_cold) to 15.2 mV (ff_hot) with 60 kohm inputs, and
+the no-tone and dead-bias dice lose the reference check.
 
 On the way, a device from tail to nodeq gated by st_en gave 1.0 mV at 0.3/2 um and
 27.6 mV at 0.3/1 um, too steep a law to hold over corners, and a MIM capacitor of

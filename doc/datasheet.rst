@@ -1,0 +1,738 @@
+maavik
+======
+
+maavik is a 2.4 GHz low-noise amplifier for the receiver of a wireless
+microcontroller, on IHP SG13G2 with sg13_lv devices. It takes the 50 ohm antenna
+port and drives the RF terminals of the receive mixer over 2.400 to 2.4835 GHz, from
+a 1.08 to 1.32 V supply and from -40 to 85 C. A built-in self-test lets a digital
+production tester check the gain without RF instruments: the tester sends one serial
+command and reads a pass bit.
+
+The input stage is a cascode common-source amplifier with transformer feedback. The
+gate and source-degeneration windings of one lumped transformer are coupled with
+k = +0.7, so their mutual inductance adds to the degeneration that sets the 50 ohm
+input resistance. The cascode drives a shunt tank of Q 10 that the mixer's switches
+load to a Q near 6. A constant-gm bias cell holds the input device's gm over process
+and temperature, and a start-up branch that draws no current once the loop runs
+starts it.
+
+Block diagram
+-------------
+
+::
+
+            tone (synthesizer)
+               |
+        +------+-----------------------------+
+        |  st_switch                         |
+        |  attenuator (5 ohm out) -- switch  |--> ref (divider)
+        +----------------|-------------------+           |
+                         v                               |
+ rfin (50 ohm) --+-- gate winding --||-- M1 gate         |
+                 |   (xfmr, k)         lna_core          v
+                 |   source winding -- M1 source     st_detector (ref)
+                 |                     M2 cascode        |
+                 |                       |               v
+                 |     tank_ind (Q 10) --+-- rfout --> st_detector (lna) --> st_comparator --> cmp_out
+                 |                       |                                     ^       ^
+                 |                   mixer_load                        cmp_clk |       | st_en
+       lna_bias (constant gm, start-up) --> ibias              st_sequencer (clk, rst_n, sdi, pass, done)
+
+Pins
+----
+
+.. list-table:: maavik_top
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, vss on the exposed pad
+   * - rfin
+     - in
+     - antenna port, 50 ohm
+   * - rfout
+     - out
+     - RF terminals of the receive mixer
+   * - tone
+     - in
+     - 2.44 GHz self-test tone from the synthesizer, 300 mV peak behind 50 ohm
+   * - st_en
+     - in
+     - self-test switch enable, from the sequencer
+   * - cmp_clk
+     - in
+     - comparator strobe, from the sequencer
+   * - cmp_out
+     - out
+     - comparator decision, 1 when the LNA path is the larger
+
+.. list-table:: st_sequencer
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - in
+     - tester clock, 25 to 100 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - sdi
+     - in
+     - serial command, sampled on the rising edge of clk
+   * - cmp_out
+     - in
+     - comparator decision
+   * - st_en
+     - out
+     - self-test switch enable, high from the reference check to the verdict
+   * - cmp_clk
+     - out
+     - comparator strobe, one cycle high
+   * - pass
+     - out
+     - verdict, 1 for a good part
+   * - done
+     - out
+     - pass is valid
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply voltage
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Junction temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Receive band
+     - 2.400 GHz
+     -
+     - 2.4835 GHz
+   * - Tester clock
+     - 25 MHz
+     -
+     - 100 MHz
+
+Every figure is judged at five corners, each pairing the devices' process with the
+supply end that makes it harder, and the passives (rppd, MIM) with the devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -40 C
+     - worst case
+   * - ss_hot
+     - slow
+     - 1.08 V
+     - 85 C
+     - worst case
+   * - ff_cold
+     - fast
+     - 1.32 V
+     - -40 C
+     - best case
+   * - ff_hot
+     - fast
+     - 1.32 V
+     - 85 C
+     - best case
+
+The supply reaches the die through one bond wire, modelled in every bench as 1 nH in
+series with 0.2 ohm from an ideal source. vss, and with it the return of the source
+winding, is the exposed-pad ground and is taken as a low-inductance ground. The core
+carries 29 pF of MIM decoupling in series with 6.6 ohm of rppd, which damps its
+resonance with the bond wire.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one sign-off run, SIGNOFF_RUN, and names the bench
+that made it. "Transistors, extracted" means the whole circuit in transistors with
+lna_core, lna_bias and st_switch simulated from their extractions and the other blocks
+from their schematics with estimated wire loads, the transformer and tank inductor
+being lumped models. Band figures are the worst point from 2.400 to 2.4835 GHz. The
+self-test rows draw mismatch with fixed seeds. A blank cell is a corner that the row
+does not run, and the slack rows time the slow and fast Liberty corners themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 8 8 8 8 8 12
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - From
+   * - Gain, dB (lna_ac)
+     - 18 min
+     - 22.38
+     - 22.98
+     - 22.92
+     - 20.48
+     - 20.55
+     - transistors, extracted
+   * - Noise figure, dB (lna_noise)
+     - 3.5 max
+     - 1.33
+     - 1.10
+     - 1.60
+     - 1.06
+     - 1.54
+     - transistors, extracted
+   * - Noise figure at tt, dB (stretch)
+     - 2.8 max
+     - 1.33
+     -
+     -
+     -
+     -
+     - transistors, extracted
+   * - S11, dB (lna_sp)
+     - -8 max
+     - -14.0
+     - -17.1
+     - -16.7
+     - -12.4
+     - -11.8
+     - transistors, extracted
+   * - Rollett K, 0.1 to 10 GHz (lna_sp)
+     - 1 min
+     - 9.4
+     - 11.8
+     - 9.8
+     - 9.6
+     - 8.1
+     - transistors, extracted
+   * - Reverse isolation, dB (lna_sp, stretch)
+     - 30 min
+     - 40.0
+     - 41.1
+     - 39.6
+     - 41.4
+     - 40.2
+     - transistors, extracted
+   * - Supply power, mW, self-test off (power)
+     - 11 max
+     - 8.37
+     -
+     -
+     -
+     -
+     - transistors, extracted
+   * - Bias start-up at 1.08 V and -40 C, us (startup)
+     - 2 max
+     - 0.63
+     - 0.80
+     -
+     - 0.48
+     -
+     - transistors, extracted
+   * - Whole circuit, gain at 2.44 GHz in transient, dB (top)
+     - 18 min
+     - 22.88
+     - 23.23
+     - 23.18
+     - 21.17
+     - 21.26
+     - transistors, extracted
+   * - M1's gm, mS (lna_ac, the project's row)
+     - 57.2 to 77.4
+     - 67.3
+     - 61.8
+     - 60.8
+     - 72.6
+     - 72.4
+     - transistors, extracted
+   * - IIP3 at 2.44 GHz, dBm (model)
+     - -14 min
+     - -12.28
+     - -12.53
+     - -11.28
+     - -11.97
+     - -9.00
+     - model
+   * - Model against transistors, gain at 2.44 GHz, dB (model)
+     - 0.5 max
+     - 0.017
+     - 0.009
+     - 0.012
+     - 0.027
+     - 0.029
+     - model and transistors
+   * - Self-test at the design's gain, samples passing (selftest)
+     - all pass
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+     - transistors, extracted
+   * - Self-test at 17.5 dB, samples passing
+     - all pass
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+     - 8 of 8
+     - transistors, extracted
+   * - Self-test at 14.5 dB, samples passing
+     - none pass
+     - 0 of 8
+     - 0 of 8
+     - 0 of 8
+     - 0 of 8
+     - 0 of 8
+     - transistors, extracted
+   * - Self-test at 14.5 dB, antenna port open
+     - none pass
+     -
+     -
+     -
+     -
+     - 0 of 8
+     - transistors, extracted
+   * - Self-test with the bias cell held off
+     - none pass
+     - 0 of 4
+     -
+     -
+     -
+     - 0 of 4
+     - transistors, extracted
+   * - Self-test without the tone
+     - none pass
+     - 0 of 4
+     -
+     -
+     -
+     - 0 of 4
+     - transistors, extracted
+   * - Reference check won with the bias cell held off
+     - none
+     - 0 of 4
+     -
+     -
+     -
+     - 0 of 4
+     - transistors, extracted
+   * - Reference check won without the tone
+     - none
+     - 0 of 4
+     -
+     -
+     -
+     - 0 of 4
+     - transistors, extracted
+   * - Comparator kick at the verdict, mV, gain at 16.0 dB
+     - -0.25 to 0.25
+     - -0.12 to -0.10
+     -
+     -
+     -
+     -
+     - transistors, extracted
+   * - Sequencer testbench, failed checks (logic)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL in Icarus
+   * - Unknown outputs after reset (logic)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL in Icarus
+   * - Sequencer route violations (flow)
+     - 0
+     - 0
+     -
+     -
+     -
+     -
+     - routed layout
+   * - Worst slack, slow corner, 5% derate, ns (flow)
+     - 0 min
+     - 0.34
+     -
+     -
+     -
+     -
+     - routed layout
+   * - Worst slack, fast corner, 5% derate, ns (flow)
+     - 0 min
+     - 0.113
+     -
+     -
+     -
+     -
+     - routed layout
+
+Typical curves
+--------------
+
+.. figure:: gain_nf.png
+
+   Gain from rfin to rfout and noise figure against frequency at the five corners.
+
+.. figure:: s11_k.png
+
+   S11, Rollett K and mu at the five corners.
+
+Self-test
+---------
+
+The self-test compares the LNA's gain with a ratio of two rppd dividers. The
+sequencer switches the synthesizer's 2.44 GHz tone into rfin through a stiff
+attenuator (a 3.0 ohm shunt leg and a series switch of 0.6 to 1.1 ohm), and the same
+tone reaches a reference detector through a divider drawn beside the attenuator. Two
+identical squaring detectors, biased in weak inversion from one gate line, turn the
+LNA output and the reference into voltages, and a StrongARM comparator decides which
+is the larger. The verdict flips where the LNA's gain equals the divider ratio over
+the attenuator ratio, nominally 16.0 dB, so a part of 17.5 dB must pass and a part of
+14.5 dB must fail.
+
+Sequence
+~~~~~~~~
+
+The tester sends a start bit of 1 and the opcode 8'hA5, MSB first, on sdi, sampled on
+the rising edges of clk. Edges are counted from the one that samples the start bit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Edge
+     - Action
+   * - 0
+     - start bit sampled
+   * - 1 to 8
+     - opcode sampled, MSB first
+   * - 8
+     - opcode accepted: done and pass cleared, cmp_clk raised for the reference check
+       with st_en low
+   * - 9
+     - cmp_clk lowered, the reference check's decision stored, st_en raised
+   * - 33
+     - cmp_clk raised for the verdict, exactly 24 cycles after st_en rose
+   * - 34
+     - cmp_clk lowered, st_en lowered, pass latched and done raised
+   * - 35
+     - earliest start bit of the next command
+
+pass is set only when the reference detector won the reference check and the LNA's
+detector won the verdict. Any other opcode is ignored, sdi is ignored while a test
+runs, and rst_n returns the sequencer to idle with st_en and cmp_clk low at any time.
+An accepted 8'hA5 clears done and pass first, so a tester that polls done never reads
+a stale verdict.
+
+During the reference check the series switch is off, so the LNA's detector sees no
+tone while the reference detector sees the divided tone and wins by 30 mV or more. A
+switch in the comparator loads one of its integrating nodes while st_en is low, so
+that equal inputs read as the LNA ahead by 3.9 mV (ss_cold) to 15.2 mV (ff_hot). A die
+with a dead bias cell or no tone presents equal inputs at both strobes, so it loses
+the reference check and fails, instead of being decided by its offset at both strobes.
+
+Test conditions
+~~~~~~~~~~~~~~~
+
+The test is specified with the antenna port terminated in 50 ohm, the tone at 300 mV
+peak behind 50 ohm, and a tester clock from 25 to 100 MHz. The detectors settle within
+the 24-cycle wait at 100 MHz, so the threshold does not depend on the tester clock in
+that range. An open antenna port raises the injected level and lowers the threshold by
+about half a dB.
+
+Threshold
+~~~~~~~~~
+
+The threshold is the gain at which the detector difference at the verdict strobe
+crosses zero, found by ``make threshold`` with mismatch off. The searches ran on the
+circuit of commit 2aab3d1 with lna_core and st_switch extracted and lna_bias from its
+schematic.
+
+.. list-table:: Self-test threshold, dB of gain
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Condition
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Port at 50 ohm, tester at 100 MHz
+     - 16.03
+     - 16.14
+     - 16.14
+     - 15.94
+     - 15.92
+   * - Port at 50 ohm, tester at 25 MHz
+     - 16.04
+     -
+     -
+     -
+     - 15.94
+   * - Port open, tester at 100 MHz
+     - 15.51
+     - 15.58
+     - 15.56
+     - 15.49
+     - 15.44
+
+.. figure:: threshold.png
+
+   Self-test threshold by corner, with the 16.0 +- 0.4 dB design target and the
+   14.5 and 17.5 dB test gains.
+
+Over the five corners the threshold stays within 15.92 to 16.14 dB. The detector
+difference changes by 9.4 (ff_hot) to 18.9 mV (ss_cold) per dB of gain around it
+(mean of the 14.5 and 17.5 dB rows). With mismatch, the sign-off rows pass all 40
+samples at 17.5 dB and fail all 40 at 14.5 dB over the five corners. MISMATCH_RECORD
+
+Reference check and noise
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no transient noise, so the noise at the decisions is an estimate from
+.noise. Design bench detector_noise gives the noise across the comparator inputs with
+the switch on and no tone, and from its spectrum the rms difference between two
+strobes 250 ns apart, which is what a dead path must overcome. Design bench
+comparator_offset gives the switched offset from the comparator's trip point with
+60 kohm inputs. The comparator's own noise is not simulated and is not included.
+
+.. list-table:: Estimate of a no-tone die passing
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Detector noise, mV rms
+     - 0.54
+     - 0.43
+     - 0.56
+     - 0.51
+     - 0.63
+   * - Difference between the strobes, mV rms
+     - 0.74
+     - 0.60
+     - 0.77
+     - 0.70
+     - 0.87
+   * - Switched offset, mV
+     - 8.1
+     - 3.9
+     - 5.6
+     - 11.9
+     - 15.2
+   * - Offset over the difference
+     - 10.9
+     - 6.5
+     - 7.3
+     - 17.0
+     - 17.5
+
+A die without the tone passes only if noise moves the verdict strobe's input above the
+reference check's by more than the switched offset. With Gaussian noise that is under
+one test in 10^10 at ss_cold, the worst corner, and far less elsewhere. Without the
+switched offset, as in the first design, such a die was decided by its own offset at
+both strobes and could pass in 9 to 25% of tests. A live reference still wins the
+reference check by 29.7 mV or more in every sign-off sample (ff_hot).
+
+The verdict strobe's kick on the detector outputs is held by the project's row
+selftest_kick: at 16.0 dB and tt the differential step in the 100 ps after the strobe
+lies between -0.12 and -0.10 mV over 8 samples, against 0.94 mV for 0.1 dB at ff_hot.
+Single runs at 16.0 dB gave 0.02 mV at ff_cold and 0.05 mV at ff_hot.
+
+Behavioural model
+-----------------
+
+``model/maavik_lna.va`` is a unilateral two-port for system simulation, compiled by
+OpenVAF. Its input is the transistor circuit's input impedance at 2.44 GHz, a series
+R and X, behind a white noise voltage referred to the source EMF. Its output is a
+Norton source in parallel with the circuit's output impedance, sized so that into the
+receive mixer's impedance
+
+.. math::
+
+   v_{rfout} = a_1 \left( x + c_3 x^3 \right), \qquad c_3 = a_3 / a_1
+
+where x is the voltage across the input port and a1 and a3 are complex, their phases
+made by a time derivative scaled to 2.44 GHz. The IIP3 follows from the fit as the
+rfin amplitude sqrt(4 |a1| / 3 |a3|), given as the available power of the 50 ohm
+source that drives rfin to it.
+
+Bench model sets the parameters at each corner from the transistors, with lna_core,
+lna_bias and st_switch extracted. An AC and a .noise run give the gain, the port
+impedances and the noise, and a single-tone transient at -45, -39 and -33 dBm gives
+the fundamental phasors from which a1 and a3 are fitted together. The bench then
+simulates the compiled model: a two-tone transient gives the IIP3 (row iip3), and an
+AC run gives the gain at 2.44 GHz, which is compared with the transistors' AC gain
+(row model_agreement). The fit never sees that AC gain.
+
+.. list-table:: Model parameters from bench model, and its figures
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - a1, dB at its phase in degrees
+     - 22.87 at 92.5
+     - 23.37 at 65.4
+     - 23.35 at 65.4
+     - 21.12 at 112.3
+     - 21.21 at 113.6
+   * - a3 relative to a1 (real, imaginary), 1/V2
+     - -1141, 3038
+     - -8, 3554
+     - 110, 2737
+     - -1456, 1851
+     - -776, 955
+   * - Input impedance, ohm
+     - 44.8 - j15.4
+     - 48.0 - j11.2
+     - 46.9 - j11.0
+     - 44.0 - j20.0
+     - 42.6 - j20.6
+   * - Output impedance, ohm
+     - 108 + j121
+     - 187 + j120
+     - 189 + j113
+     - 66 + j104
+     - 67 + j102
+   * - Noise figure, dB (model and transistors)
+     - 1.33
+     - 1.09
+     - 1.60
+     - 1.06
+     - 1.54
+   * - IIP3, dBm (row iip3)
+     - -12.28
+     - -12.53
+     - -11.28
+     - -11.97
+     - -9.00
+   * - Gain error at 2.44 GHz, dB (row model_agreement)
+     - 0.017
+     - 0.009
+     - 0.012
+     - 0.027
+     - 0.029
+
+The cubic fit leaves a residual of 1 to 9% of the cubic's own gain change at the top
+level. A memoryless cubic gives equal IM3 products on both sides, while the
+transistors do not. ``make two_tone`` drives the transistors at tt with two tones at
+2.44 and 2.48 GHz and reads both IM3 products over a 25 ns window.
+
+.. list-table:: Two-tone IIP3 of the transistors at tt against the model's -12.28 dBm
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Level of each tone
+     - IIP3 from the 2.40 GHz product
+     - IIP3 from the 2.52 GHz product
+     - Model minus the worse side
+   * - -45 dBm
+     - -13.02 dBm
+     - -13.88 dBm
+     - +1.60 dB
+   * - -35 dBm
+     - -9.12 dBm
+     - -9.83 dBm
+     - -2.45 dB
+
+The two products differ by 0.7 to 0.9 dB, and the transistors' intercept rises with
+level, because the self-test detector on rfout is the main source of distortion and
+its weak-inversion law is not a cubic. At -45 dBm a tone the model reads 1.6 dB better
+than the transistors' worse product, which still lies above the specification's
+-14 dBm.
+
+Sequencer implementation
+------------------------
+
+st_sequencer is synthesisable SystemVerilog (``rtl/st_sequencer.sv``). ``flow/run.sh``
+takes it through the kit's stock OpenROAD flow (ORFS, ihp-sg13g2 platform) at 100 MHz,
+with the flow repairing the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners together. The script then times the routed block with each corner alone, on
+the flow's own extracted parasitics and with a 5% derate on every delay, and reads
+the detailed router's violation count. Input and output delays are 20% of the period,
+counted from the clock tree's mean arrival.
+
+The routed block holds 130 standard cells (25 flip-flops) in 2250 um2 of cell area,
+at 29% utilisation of a 125.8 um square die. The router reported no violation. With
+the 5% derate the worst setup slack is 5.87 ns at the slow corner and 6.99 ns at the
+fast corner, and the worst hold slack 0.34 and 0.113 ns, so hold sets the rows'
+figures. Both corners use the flow's one nominal parasitic extraction.
+
+The self-checking testbench (``benches/st_sequencer_tb.sv``) drives the sequencer
+with a behavioural comparator and checks st_en, cmp_clk, pass and done on every cycle:
+frame and opcode decoding, the 24-cycle wait, both strobes and the pass rule,
+back-to-back tests with done polled every cycle, one-cycle glitches on sdi around
+done, commands sent during the wait, and reset in every state, at 100 and 25 MHz.
+The reset test (``benches/st_sequencer_reset_tb.sv``) counts outputs that are unknown
+after reset in Icarus, with sdi and cmp_out driven low, unknown and floating.
+
+Layout
+------
+
+lna_core, lna_bias and st_switch are drawn, are DRC clean and match their schematics
+in LVS. The sign-off rows simulate their extracted netlists, with every capacitance
+kept and the fingers of each device merged as the schematic draws them. The
+transformer and the tank inductor are lumped models outside the drawn core.
+
+.. figure:: lna_core_layout.png
+
+   lna_core: the input device, the cascode and the damped decoupling bank.
+
+.. figure:: lna_bias_layout.png
+
+   lna_bias: the constant-gm loop, the detector bias loop and their start-up branches.
+
+.. figure:: st_switch_layout.png
+
+   st_switch: the rppd attenuator and divider side by side, and the series and shunt
+   switches.

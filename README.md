@@ -29,7 +29,9 @@ rfin through a stiff rppd attenuator (a 3.0 ohm shunt leg and a series switch of
 0.6 to 1.1 ohm). Two identical squaring detectors compare the LNA output with the
 same tone through an rppd divider, and a StrongARM comparator decides which is
 larger. The threshold follows the ratio of divider to attenuator and is nominally
-16.0 dB of gain. The test is specified with the antenna port terminated in 50 ohm
+16.0 dB of gain. Each detector takes its input through 0.2 pF, because the
+detector's own cubic current returns into rfout and with 0.4 pF held the LNA's IIP3
+under the specification's -14 dBm. The test is specified with the antenna port terminated in 50 ohm
 and a tester clock from 25 to 100 MHz. An open antenna port lowers the threshold,
 and the project's row selftest_open_port_14p5 holds that a part of 14.5 dB still
 fails with the port open at ff_hot, where the threshold is lowest.
@@ -39,8 +41,11 @@ of its clock (up to 100 MHz). The sequencer then clears done and pass and strobe
 the comparator once with the series switch still off, where the reference detector
 must win. It raises st_en, waits exactly 24 cycles, strobes again, and on the next
 edge latches the verdict, sets done and drops st_en. pass is set only when the
-first strobe saw the reference ahead and the second saw the LNA ahead, so a dead
-bias cell or a missing tone, which give the same decision twice, read as a fail.
+first strobe saw the reference ahead and the second saw the LNA ahead. While st_en
+is low the comparator carries a switched offset of 3.9 to 15.2 mV towards the LNA
+side, so a dead bias cell or a missing tone, which present equal inputs at both
+strobes, lose the reference check unless noise moves the two strobes apart by more
+than that offset (6.5 to 17.5 standard deviations of the estimate from .noise).
 Any other opcode is ignored, and so is sdi while a test runs.
 
 | Port of maavik_top | Direction | Description |
@@ -101,7 +106,8 @@ project's row selftest_open_port_14p5 holds the 14.5 dB case to a fail at ff_hot
 | st_switch | `spice/st_switch.spice` | `layout/st_switch.py` | clean | matched | every row |
 | st_detector, st_comparator, mixer_load | SPICE | not drawn | | | schematic with estimated wire loads |
 | xfmr, tank_ind | lumped models | | | | |
-| st_sequencer | RTL | OpenROAD flow not run yet | | | Icarus in d_cosim |
+| st_sequencer | RTL | OpenROAD flow (`flow/`) | flow's own router | | Icarus in d_cosim |
+| maavik_lna | Verilog-A model (`model/maavik_lna.va`) | | | | parameters fitted at each corner by bench model |
 
 Each drawn block has its own configuration (`signoff/lna_core.toml`,
 `signoff/lna_bias.toml`, `signoff/st_switch.toml`) holding DRC, LVS, Magic's
@@ -114,75 +120,83 @@ are drawn in `doc/lna_core_layout.png`, `doc/lna_bias_layout.png` and
 
 ## Results
 
-The figures below come from the clean `.ci/run` of commit 65ce051, with lna_core,
-lna_bias and st_switch simulated from their merged extractions and every other block
-from its schematic with estimated wire loads. signoff's own table calls each row "met
-on the schematic", because the benches also hold blocks that are not drawn. Band
-figures are the worst point from 2.400 to 2.4835 GHz. In that run the configurations
-of lna_bias, lna_core and st_switch ended in SIGNOFF PASS (DRC clean, LVS matched,
-their rows met, and lna_core's planted layout fault caught), and the whole-circuit
-configuration in SIGNOFF OPEN, with every row met except the rows of the model, the
-logic and the flow, which are not built yet, and its planted start-up fault caught.
+The figures below come from CLEAN_RUN, with lna_core, lna_bias and st_switch
+simulated from their merged extractions and every other block from its schematic with
+estimated wire loads. signoff's own table calls each row "met on the schematic",
+because the benches also hold blocks that are not drawn. Band figures are the worst
+point from 2.400 to 2.4835 GHz. In that run every configuration ended in SIGNOFF PASS:
+lna_bias, lna_core and st_switch with DRC clean, LVS matched and their rows met, and
+the whole-circuit configuration with every row met and its three planted faults caught
+(start-up, transformer winding and sequencer). The datasheet, `doc/datasheet.rst`,
+holds the same figures with the self-test's conditions and the model's parameters.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Gain, dB (lna_ac) | 18 min | 22.44 | 22.86 | 22.78 | 20.60 | 20.68 |
-| Noise figure, dB (lna_noise) | 3.5 max | 1.35 | 1.11 | 1.62 | 1.07 | 1.56 |
-| S11, dB (lna_sp) | -8 max | -14.1 | -17.2 | -16.7 | -12.4 | -11.9 |
-| Rollett K, 0.1 to 10 GHz (lna_sp) | 1 min | 9.5 | 11.8 | 9.9 | 9.6 | 8.2 |
-| mu, 0.1 to 10 GHz (lna_sp, no row) | | 1.013 | 1.013 | 1.013 | 1.013 | 1.013 |
-| Reverse isolation, dB (lna_sp, stretch) | 30 min | 40.0 | 41.1 | 39.7 | 41.4 | 40.1 |
+| Gain, dB (lna_ac) | 18 min | 22.38 | 22.98 | 22.92 | 20.48 | 20.55 |
+| Noise figure, dB (lna_noise) | 3.5 max | 1.33 | 1.10 | 1.60 | 1.06 | 1.54 |
+| S11, dB (lna_sp) | -8 max | -14.0 | -17.1 | -16.7 | -12.4 | -11.8 |
+| Rollett K, 0.1 to 10 GHz (lna_sp) | 1 min | 9.4 | 11.8 | 9.8 | 9.6 | 8.1 |
+| Reverse isolation, dB (lna_sp, stretch) | 30 min | 40.0 | 41.1 | 39.6 | 41.4 | 40.2 |
 | M1's gm, mS (lna_ac, the project's row) | 57.2 to 77.4 | 67.3 | 61.8 | 60.8 | 72.6 | 72.4 |
-| Whole circuit, gain at 2.44 GHz in transient, dB (top) | 18 min | 22.90 | 23.14 | 23.07 | 21.27 | 21.38 |
+| Whole circuit, gain at 2.44 GHz in transient, dB (top) | 18 min | 22.88 | 23.23 | 23.18 | 21.17 | 21.26 |
+| IIP3 at 2.44 GHz, dBm (model) | -14 min | -12.28 | -12.53 | -11.28 | -11.97 | -9.00 |
+| Model against transistors, gain at 2.44 GHz, dB (model) | 0.5 max | 0.017 | 0.009 | 0.012 | 0.027 | 0.029 |
 | Self-test at the design's gain, samples passing (selftest) | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
 | Self-test with the gain shunted to 17.5 dB, samples passing | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
 | Self-test with the gain shunted to 14.5 dB, samples passing | none pass | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
-| Self-test with the bias cell held off, samples passing | none pass | 0 of 4 | | | | 0 of 4 |
-| Self-test without the tone, samples passing | none pass | 0 of 4 | | | | 0 of 4 |
+| Self-test with the bias cell held off, samples passing, and reference checks won | none | 0 and 0 of 4 | | | | 0 and 0 of 4 |
+| Self-test without the tone, samples passing, and reference checks won | none | 0 and 0 of 4 | | | | 0 and 0 of 4 |
 | Self-test at 14.5 dB with the antenna port open, samples passing | none pass | | | | | 0 of 8 |
 
 | Row | Limit | Figure | Conditions |
 |---|---|---|---|
 | Power (power) | 11 mW max | 8.37 mW | tt, 1.2 V, 27 C, self-test off |
 | Start-up (startup) | 2 us max | 0.63, 0.80, 0.48 us | tt, ss_cold, ff_cold at 1.08 V and -40 C, worse of the 200 ns and 1 ms ramps |
-| Noise figure at tt (stretch) | 2.8 dB max | 1.35 dB | tt |
+| Noise figure at tt (stretch) | 2.8 dB max | 1.33 dB | tt |
+| Comparator kick at the verdict strobe (selftest, the project's row) | -0.25 to 0.25 mV | -0.12 to -0.10 mV | tt, gain shunted to 16.0 dB, 8 samples |
+| Sequencer testbench, failed checks (logic) | 0 | 0 | Icarus, 100 and 25 MHz |
+| Unknown outputs after reset (logic) | 0 | 0 | Icarus |
+| Route violations (flow) | 0 | 0 | OpenROAD flow, 100 MHz |
+| Worst setup or hold slack, 5% derate (flow) | 0 ns min | 0.34 ns slow, 0.113 ns fast | slow 1.08 V 125 C, fast 1.32 V -40 C Liberty |
 
-A blank cell is a corner that the row does not run. The rows of the Verilog-A model
-(IIP3 and the model's agreement with the transistors), the sequencer's own testbench,
-its reset test and its OpenROAD flow are not built yet. They and the other open items
-stand in `signoff/pending`, so the run ends in SIGNOFF OPEN at best.
+A blank cell is a corner that the row does not run. The kick row holds the
+differential step of the detector outputs in the 100 ps after the verdict strobe
+within a quarter of the detector difference for 0.1 dB at ff_hot (9.4 mV/dB there).
 
 ## Records
 
 These come from make targets and design benches run beside the sign-off run, each
-named with the view it simulated. The threshold, mismatch and crossed-corner records
-ran on the circuit and benches of commit 14f8170, the others on the same circuit in
-earlier runs. The threshold searches run `benches/design.toml`, which simulates
-lna_core and st_switch from their merged extractions and lna_bias from its schematic,
-with no mismatch.
+named with the view it simulated. The threshold searches run `benches/design.toml`,
+which simulates lna_core and st_switch from their merged extractions and lna_bias from
+its schematic, with no mismatch. The threshold, two-tone, noise, offset and
+crossed-corner records ran on the circuit of commit 2aab3d1, which the sign-off run
+above also holds.
 
 | Record | Figure | Run and view |
 |---|---|---|
-| Self-test threshold, tester at 100 MHz, port at 50 ohm | tt 16.00, ss_cold 16.12, ss_hot 16.12, ff_cold 15.91, ff_hot 15.88 dB | `make threshold CORNER=...` |
-| Self-test threshold, tester at 25 MHz, port at 50 ohm | tt 16.01, ff_hot 15.90 dB, 0.007 and 0.011 dB over the 100 MHz figures | `make threshold CORNER=... TESTER_MHZ=25` |
-| Self-test threshold, tester at 100 MHz, antenna port open | tt 15.49, ss_cold 15.56, ss_hot 15.53, ff_cold 15.45, ff_hot 15.40 dB, 0.46 to 0.59 dB under the terminated figures | `make threshold CORNER=... ANTENNA=open` |
-| Mismatch samples at 17.5 dB, ss_cold | 300 of 300 pass, threshold sigma 0.087 dB, highest sample threshold 0.96 dB under 17.5 dB | `make mismatch_300`, all three blocks extracted |
-| Mismatch samples at 14.5 dB, ff_hot | samples 1 to 135 of 300 run, none passes, threshold sigma 0.30 dB, lowest sample threshold 0.85 dB over 14.5 dB | `make mismatch_300`, stopped after 135 samples for lack of time |
+| Self-test threshold, tester at 100 MHz, port at 50 ohm | tt 16.03, ss_cold 16.14, ss_hot 16.14, ff_cold 15.94, ff_hot 15.92 dB | `make threshold CORNER=...` |
+| Self-test threshold, tester at 25 MHz, port at 50 ohm | tt 16.04, ff_hot 15.94 dB, 0.007 and 0.012 dB over the 100 MHz figures | `make threshold CORNER=... TESTER_MHZ=25` |
+| Self-test threshold, tester at 100 MHz, antenna port open | tt 15.51, ss_cold 15.58, ss_hot 15.56, ff_cold 15.49, ff_hot 15.44 dB, 0.46 to 0.57 dB under the terminated figures | `make threshold CORNER=... ANTENNA=open` |
+| Two-tone IIP3 of the transistors at tt, 2.44 and 2.48 GHz | at -45 dBm a tone -13.02 dBm (2.40 GHz product) and -13.88 dBm (2.52 GHz), at -35 dBm -9.12 and -9.83 dBm, against the model's -12.28 dBm | `make two_tone`, all three blocks extracted |
+| Detector noise across the comparator inputs, switch on, no tone | 0.54, 0.43, 0.56, 0.51, 0.63 mV rms (tt, ss_cold, ss_hot, ff_cold, ff_hot), 0.60 to 0.87 mV rms between two strobes 250 ns apart | design bench detector_noise, .noise, lna_core and st_switch extracted |
+| Comparator's switched offset during the reference check | 8.1, 3.9, 5.6, 11.9, 15.2 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot), trip point within 0.23 mV of zero with the offset off | design bench comparator_offset, schematic, 60 kohm inputs, 0.42 mV steps |
+| Verdict strobe's kick at 16.0 dB, ff corners | 0.02 mV at ff_cold (sample 6), 0.05 mV at ff_hot (sample 3) | bench selftest, single runs beside the sign-off run |
+| Mismatch samples at 17.5 dB, ss_cold, detector input 0.4 pF | 300 of 300 pass, threshold sigma 0.087 dB, highest sample threshold 0.96 dB under 17.5 dB | `make mismatch_300` on commit 14f8170, all three blocks extracted |
+| Mismatch samples at 14.5 dB, ff_hot, detector input 0.4 pF | samples 1 to 135 of 300 run, none passes, threshold sigma 0.30 dB, lowest sample threshold 0.85 dB over 14.5 dB | `make mismatch_300` on commit 14f8170, stopped after 135 samples for lack of time |
 | Supply power at ff_hot, 1.32 V, 85 C | 11.88 mW (14.9 mW before the bias was rebuilt) | bench power at ff_hot, all three blocks extracted |
 | Start-up devices' current once the loops run | at most 0.5 pA at ss_cold, 1.12 nA at ff_hot (detector loop's sense and hold) | design bench startup_branch, schematic, end of both ramps |
 | Receive figures at tt, lna_core extracted finger by finger against merged | gain 21.34 against 22.60 dB, S11 -15.4 against -18.7 dB, noise figure 1.54 against 1.32 dB | benches lna_ac, lna_sp, lna_noise at tt, lna_bias schematic |
 
-The mismatch margins convert each sample's comparator input difference at the verdict
-strobe to dB through the detector slope at the target gain (31.8 mV/dB at ss_cold and
-17.5 dB, 9.7 mV/dB at ff_hot and 14.5 dB, from two runs without mismatch 0.5 dB either
-side). The ss_cold samples ran under the make target's earlier form, one `signoff sim`
-of both rows that was stopped once the ss_cold row was complete. The ff_hot samples ran
-under its present form, and the three runs that the stop cut short were left out of
-the summary.
+The mismatch records ran before the detectors' input capacitor was halved for IIP3,
+which lowered the detector slope by about 30%, so they do not describe the present
+circuit. Their margins convert each sample's comparator input difference at the
+verdict strobe to dB through the detector slope of that circuit at the target gain
+(31.8 mV/dB at ss_cold and 17.5 dB, 9.7 mV/dB at ff_hot and 14.5 dB). MISMATCH_NEW
 
-The finger-by-finger reading is lower, as signoff's own note on such simulations (up
-to 20% more gate capacitance than the multi-finger model) leads one to expect. The
-rows judge the merged netlist, and at tt they hold either way.
+The power, start-up current and finger-by-finger records ran on earlier revisions of
+the same receive path. The finger-by-finger reading is lower, as signoff's own note on
+such simulations (up to 20% more gate capacitance than the multi-finger model) leads
+one to expect. The rows judge the merged netlist, and at tt they hold either way.
 
 ### Crossed corners
 
@@ -194,21 +208,20 @@ limit and no block stopped working there, so no case was added as a row.
 
 | Crossing | Process, supply, temperature, passives | Gain min, dB | NF max, dB | S11 max, dB | K min | M1's gm, mS | Start-up, us | Bias current, uA | Series switch, ohm | Top gain, dB |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | ss, 1.32 V, -40 C, wcs | 22.97 | 1.10 | -16.5 | 12.4 | 63.7 | 0.77 | 74.1 | 0.64 | 23.25 |
-| ff_hot_lv | ff, 1.08 V, 85 C, bcs | 20.62 | 1.60 | -12.3 | 7.5 | 67.5 | 0.44 | 116.8 | 1.00 | 21.30 |
-| ss_cold_bcs | ss, 1.08 V, -40 C, bcs | 20.52 | 1.08 | -12.0 | 10.0 | 69.2 | 0.53 | 86.3 | 0.92 | 21.23 |
-| ss_hot_bcs | ss, 1.08 V, 85 C, bcs | 20.60 | 1.59 | -11.5 | 8.3 | 67.3 | 0.49 | 111.2 | 1.10 | 21.33 |
-| ff_cold_wcs | ff, 1.32 V, -40 C, wcs | 22.82 | 1.10 | -18.2 | 11.4 | 64.8 | 0.71 | 78.5 | 0.64 | 23.13 |
-| ff_hot_wcs | ff, 1.32 V, 85 C, wcs | 22.84 | 1.59 | -17.6 | 9.7 | 64.6 | 0.66 | 99.4 | 0.81 | 23.11 |
+| ss_cold_hv | ss, 1.32 V, -40 C, wcs | 23.11 | 1.09 | -16.4 | 12.3 | 63.7 | 0.77 | 74.1 | 0.64 | 23.36 |
+| ff_hot_lv | ff, 1.08 V, 85 C, bcs | 20.50 | 1.59 | -12.2 | 7.4 | 67.5 | 0.44 | 116.8 | 1.00 | 21.20 |
+| ss_cold_bcs | ss, 1.08 V, -40 C, bcs | 20.42 | 1.07 | -11.9 | 9.9 | 69.2 | 0.53 | 86.3 | 0.92 | 21.15 |
+| ss_hot_bcs | ss, 1.08 V, 85 C, bcs | 20.49 | 1.58 | -11.5 | 8.2 | 67.3 | 0.49 | 111.2 | 1.10 | 21.24 |
+| ff_cold_wcs | ff, 1.32 V, -40 C, wcs | 22.97 | 1.09 | -18.1 | 11.3 | 64.8 | 0.71 | 78.5 | 0.64 | 23.23 |
+| ff_hot_wcs | ff, 1.32 V, 85 C, wcs | 22.99 | 1.58 | -17.5 | 9.6 | 64.6 | 0.66 | 99.4 | 0.81 | 23.21 |
 
 The limits are those of the sign-off rows: gain 18 dB, noise figure 3.5 dB, S11 -8 dB,
 K 1, M1's gm 57.2 to 77.4 mS, start-up 2 us, bias current 60 to 140 uA and the series
 switch 2.5 ohm. Bench top passed its self-test at every crossing. Bench selftest
 passed at the design's gain and at 17.5 dB and failed at 14.5 dB at every crossing.
 Interpolated in power between its 14.5 and 17.5 dB runs, the threshold lies at
-16.16, 15.90, 15.89, 15.87, 16.17 and 16.15 dB in the order of the table, inside
-16.0 +- 0.4 dB (the same interpolation gives 16.03 dB at tt, where the search
-gives 16.00 dB).
+16.18, 15.93, 15.91, 15.90, 16.19 and 16.17 dB in the order of the table, inside
+16.0 +- 0.4 dB, and a live reference won the reference check by 33.4 mV or more.
 
 ## Simulation cost
 
@@ -241,10 +254,14 @@ and prints the list of open items, `signoff/pending`. While designing,
 mismatch off, and takes `TESTER_MHZ=25` and `ANTENNA=open`. `make crossed` runs the
 blocks' short benches at the crossed corners. `make mismatch_300` runs
 300 mismatch samples of the two tightest self-test rows and prints their pass count,
-the threshold's sigma and the worst sample's margin.
+the threshold's sigma and the worst sample's margin. `make two_tone` compares the
+model's IIP3 with a two-tone transient on the transistors at tt, `make flow` runs the
+sequencer through the OpenROAD flow alone, and `make plots` redraws the datasheet's
+curves from the receive benches at the five corners.
 
 The project needs the sign-off command `signoff`, installed on the machine, with
-ngspice 45, Icarus Verilog, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Its last
+ngspice 45, OpenVAF, Icarus Verilog, KLayout, the IHP SG13G2 kit under `PDK_ROOT` and
+OpenROAD-flow-scripts with its ihp-sg13g2 platform under `FLOW_HOME`. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list.
 
@@ -255,8 +272,10 @@ that everything that failed is on the pending list.
 | `spice/` | one subcircuit a block, and `maavik_top.spice`, the level above |
 | `layout/` | one KLayout script a drawn block, and the picture script |
 | `rtl/` | the self-test sequencer and its d_cosim wrapper |
-| `benches/` | ngspice benches of the specification's rows, the supply model, the tester, the blocks' own benches, the design benches |
-| `maavik/` | measurements: noise figure, start-up time, shunt and threshold searches, mismatch margins, transformer extractor, finger merging of extractions |
+| `model/` | the LNA's Verilog-A model |
+| `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script |
+| `benches/` | ngspice benches of the specification's rows, the model bench, the sequencer's testbenches, the supply model, the tester, the blocks' own benches, the design benches |
+| `maavik/` | measurements: noise figure, start-up time, shunt and threshold searches, mismatch margins, the model's fit, transformer extractor, finger merging of extractions |
 | `signoff/` | the locked specification and corners, the configurations and the pending list |
 | `tests/` | tests of the measurements, their cases and the planted faults |
-| `doc/` | design review, design failures, the gm/ID sweep, the layout pictures |
+| `doc/` | the datasheet with its curves and their script, design review, design failures, the gm/ID sweep, the layout pictures |
