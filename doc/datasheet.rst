@@ -177,7 +177,8 @@ resonance with the bond wire.
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one sign-off run, SIGNOFF_RUN, and names the bench
+Every figure below comes from one sign-off run, that of `signoff/maavik.toml` in the
+clean `.ci/run` of commit a73d4e7, and names the bench
 that made it. "Transistors, extracted" means the whole circuit in transistors with
 lna_core, lna_bias and st_switch simulated from their extractions and the other blocks
 from their schematics with estimated wire loads, the transformer and tank inductor
@@ -465,7 +466,7 @@ An accepted 8'hA5 clears done and pass first, so a tester that polls done never 
 a stale verdict.
 
 During the reference check the series switch is off, so the LNA's detector sees no
-tone while the reference detector sees the divided tone and wins by 30 mV or more. A
+tone while the reference detector sees the divided tone and wins by 29.7 mV or more. A
 switch in the comparator loads one of its integrating nodes while st_en is low, so
 that equal inputs read as the LNA ahead by 3.9 mV (ss_cold) to 15.2 mV (ff_hot). A die
 with a dead bias cell or no tone presents equal inputs at both strobes, so it loses
@@ -525,7 +526,7 @@ schematic.
 Over the five corners the threshold stays within 15.92 to 16.14 dB. The detector
 difference changes by 9.4 (ff_hot) to 18.9 mV (ss_cold) per dB of gain around it
 (mean of the 14.5 and 17.5 dB rows). With mismatch, the sign-off rows pass all 40
-samples at 17.5 dB and fail all 40 at 14.5 dB over the five corners. MISMATCH_RECORD
+samples at 17.5 dB and fail all 40 at 14.5 dB over the five corners.
 
 Reference check and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -599,7 +600,7 @@ receive mixer's impedance
 
 where x is the voltage across the input port and a1 and a3 are complex, their phases
 made by a time derivative scaled to 2.44 GHz. The IIP3 follows from the fit as the
-rfin amplitude sqrt(4 |a1| / 3 |a3|), given as the available power of the 50 ohm
+rfin amplitude :math:`\sqrt{4 |a_1| / 3 |a_3|}`, given as the available power of the 50 ohm
 source that drives rfin to it.
 
 Bench model sets the parameters at each corner from the transistors, with lna_core,

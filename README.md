@@ -106,7 +106,7 @@ project's row selftest_open_port_14p5 holds the 14.5 dB case to a fail at ff_hot
 | st_switch | `spice/st_switch.spice` | `layout/st_switch.py` | clean | matched | every row |
 | st_detector, st_comparator, mixer_load | SPICE | not drawn | | | schematic with estimated wire loads |
 | xfmr, tank_ind | lumped models | | | | |
-| st_sequencer | RTL | OpenROAD flow (`flow/`) | flow's own router | | Icarus in d_cosim |
+| st_sequencer | RTL | OpenROAD flow (`flow/`) | router: no violation, KLayout deck not run | not run (the flow's `make lvs` fails as installed) | Icarus in d_cosim |
 | maavik_lna | Verilog-A model (`model/maavik_lna.va`) | | | | parameters fitted at each corner by bench model |
 
 Each drawn block has its own configuration (`signoff/lna_core.toml`,
@@ -120,15 +120,16 @@ are drawn in `doc/lna_core_layout.png`, `doc/lna_bias_layout.png` and
 
 ## Results
 
-The figures below come from CLEAN_RUN, with lna_core, lna_bias and st_switch
-simulated from their merged extractions and every other block from its schematic with
-estimated wire loads. signoff's own table calls each row "met on the schematic",
-because the benches also hold blocks that are not drawn. Band figures are the worst
-point from 2.400 to 2.4835 GHz. In that run every configuration ended in SIGNOFF PASS:
-lna_bias, lna_core and st_switch with DRC clean, LVS matched and their rows met, and
-the whole-circuit configuration with every row met and its three planted faults caught
-(start-up, transformer winding and sequencer). The datasheet, `doc/datasheet.rst`,
-holds the same figures with the self-test's conditions and the model's parameters.
+The figures below come from the clean `.ci/run` of commit a73d4e7, with lna_core,
+lna_bias and st_switch simulated from their merged extractions and every other block
+from its schematic with estimated wire loads. signoff's own table calls each row "met
+on the schematic", because the benches also hold blocks that are not drawn. Band
+figures are the worst point from 2.400 to 2.4835 GHz. In that run every configuration
+ended in SIGNOFF PASS: lna_bias, lna_core and st_switch with DRC clean, LVS matched
+and their rows met, and the whole-circuit configuration with every row met and its
+four planted faults caught (start-up branch, transformer winding, the model's
+parameter path and the sequencer). The datasheet, `doc/datasheet.rst`, holds the same
+figures with the self-test's conditions and the model's parameters.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -191,7 +192,7 @@ The mismatch records ran before the detectors' input capacitor was halved for II
 which lowered the detector slope by about 30%, so they do not describe the present
 circuit. Their margins convert each sample's comparator input difference at the
 verdict strobe to dB through the detector slope of that circuit at the target gain
-(31.8 mV/dB at ss_cold and 17.5 dB, 9.7 mV/dB at ff_hot and 14.5 dB). MISMATCH_NEW
+(31.8 mV/dB at ss_cold and 17.5 dB, 9.7 mV/dB at ff_hot and 14.5 dB).
 
 The power, start-up current and finger-by-finger records ran on earlier revisions of
 the same receive path. The finger-by-finger reading is lower, as signoff's own note on
@@ -234,9 +235,11 @@ so the cost follows the iteration count and not the matrix size (KLU saved 4%). 
 steps a period and reltol 1e-4 the verdict took 177 s, and the detector difference at
 the verdict strobe differed by 0.21 mV (0.014 dB of threshold). Finger by finger,
 lna_core's extraction alone took bench top from 160 s to 551 s. The clean `.ci/run`
-of commit 65ce051 took 32 minutes on 8 cores (1924 s), 30 of them in the
-whole-circuit rows, against 46 minutes for the revision before the verdict's settings
-changed, so it is still over the 30 minute aim.
+of commit a73d4e7 took 44 minutes on 8 cores (2638 s), 40 of them in the
+whole-circuit rows (2410 s) and 2 in its four planted faults. The clean run of commit
+65ce051 had taken 32 minutes. Since then the model's bench (five runs of about 40 s of
+CPU), the kick row's eight self-test runs, the OpenROAD flow (about 140 s on two
+cores) and two faults were added, so the run is further over the 30 minute aim.
 
 ## Use
 
