@@ -477,8 +477,8 @@ Test conditions
 
 The test is specified with the antenna port terminated in 50 ohm, the tone at 300 mV
 peak behind 50 ohm, and a tester clock from 25 to 100 MHz. The detectors settle within
-the 24-cycle wait at 100 MHz, so the threshold does not depend on the tester clock in
-that range. An open antenna port raises the injected level and lowers the threshold by
+the 24-cycle wait at 100 MHz, so the threshold moves by only 0.01 dB between a 100 MHz
+and a 25 MHz tester clock. An open antenna port raises the injected level and lowers the threshold by
 about half a dB.
 
 Threshold

@@ -15,6 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
+from maavik.ngspice import read_wrdata
+
 COLUMNS = ("source_dbm", "rfin_re", "rfin_im", "rfout_re", "rfout_im")
 # the levels' source-to-rfin coupling may drift with level, since zin moves under drive
 LEVEL_SPREAD_DB = 1.0
@@ -79,17 +81,9 @@ def phasors(time, values, frequencies, start, stop):
 
 def read_waveform(path, columns):
     """Time and the given number of signals from a wrdata table (t v1 t v2 ...)."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no waveform")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as reason:
-        raise FitError(f"{path}: not a wrdata table ({reason})") from None
-    if data.shape[0] < 2 or data.shape[1] < 2 * columns:
-        raise FitError(f"{path}: needs {columns} signals, found {data.shape[1] // 2}")
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: non-finite values")
+    data = read_wrdata(path, 2 * columns, error=FitError)
+    if data.shape[0] < 2:
+        raise FitError(f"{path}: needs at least two time points")
     return data[:, 0], [data[:, 2 * i + 1] for i in range(columns)]
 
 
