@@ -528,6 +528,14 @@ difference changes by 9.4 (ff_hot) to 18.9 mV (ss_cold) per dB of gain around it
 (mean of the 14.5 and 17.5 dB rows). With mismatch, the sign-off rows pass all 40
 samples at 17.5 dB and fail all 40 at 14.5 dB over the five corners.
 
+The 300-sample target is not met. At ff_hot, where the slope is least, 150 mismatch
+samples with the gain set to 14.5 dB were run, and 3 of them passed (2%). Their
+detector pairs lay 9.5 to 10.5 mV on the reference side, so the comparator's own
+offset exceeded that in those draws. The detector pair alone puts the threshold at a
+sigma of 0.44 dB there, with the lowest sample 0.54 dB above 14.5 dB. SSCOLD_DS
+Before the detectors' input capacitor was halved for IIP3, none of 135 samples at
+ff_hot passed at 14.5 dB and all 300 at ss_cold passed at 17.5 dB.
+
 Reference check and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -278,9 +278,9 @@ from a second reader who had no part in the design.
        0.71 dB at -35 dBm, and the model (-12.28 dBm) reads 1.60 dB over the worse
        product at -45 dBm and 2.45 dB under it at -35 dBm.
    * - L5
-     - Rollett K above 1 proves unconditional stability only with |Delta| under 1.
+     - Rollett K above 1 proves unconditional stability only with the magnitude of Delta under 1.
      - minor
-     - Bench lna_sp prints mu (Edwards and Sinsky) and the largest |Delta| from
+     - Bench lna_sp prints mu (Edwards and Sinsky) and the largest magnitude of Delta from
        0.1 to 10 GHz beside K, as figures with no row.
      - Bench lna_sp at five corners, figures mu_min and delta_max beside k_min.
    * - L6
@@ -385,3 +385,51 @@ Extraction
        which took the error from 1.57 to 0.77 dB. Series and shunt units with
        equal via paths and an RC ratio check are the next step.
      - On the pending list (st_switch_wiring_resistance).
+
+Model and self-test changes
+---------------------------
+
+The changes below came with the behavioural model and the comparator work, and were
+read against the same questions as the plan: what they move, at which corner, and
+which row would show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The LNA-side detector, always biased for the reference check, returned a
+       cubic current into rfout through its 0.4 pF input, so the model's IIP3 read
+       -14.47 dBm at tt and -14.67 dBm at ff_cold.
+     - serious
+     - Both detectors take their input through 0.2 pF. IIP3 is -12.53 dBm at worst
+       (ss_cold), and the threshold moved by 0.02 to 0.04 dB.
+     - Row iip3 at five corners and ``make two_tone``.
+   * - M2
+     - Halving the detectors' input lowered the detector slope by about 30%, to
+       9.4 mV/dB at ff_hot, so the comparator's own offset weighs more in dB. In
+       the mismatch record at ff_hot and 14.5 dB, sample 27 passed with the detector
+       pair 9.46 mV on the reference side: the comparator's offset exceeds that in
+       this draw, and it still did with the reference-check switch held off.
+     - serious
+     - Open. The comparator's offset in this draw was not traced to a device.
+       Larger latch devices (now 1 and 2 um2), or a detector gain restored by its
+       load, are the candidates.
+     - The mismatch record at ff_hot and 14.5 dB (150 of 300 samples, 3 pass), in
+       the README and the datasheet, and the pending list (mismatch_300). The
+       8-sample sign-off rows at 14.5 dB are met at every corner.
+   * - M3
+     - The reference-check offset must not move the verdict, and a switched input
+       device kicked the detector outputs unequally.
+     - moderate
+     - The offset is a switch behind the pair, on while st_en is low, with an
+       always-off copy on the other side. The verdict strobe sees the same load on
+       both sides.
+     - Design bench comparator_offset: the trip point with the offset off lies
+       within 0.23 mV of zero (the ramp's half step) at five corners. Rows
+       selftest_design_gain, selftest_gain_17p5 and selftest_gain_14p5.

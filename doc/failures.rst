@@ -270,3 +270,16 @@ so a given offset weighs more in dB, and the threshold moved by 0.02 to 0.04 dB.
 Disabling the detectors during receive was not taken, because an earlier test that
 enabled them at the start bit found the reference only 12 mV ahead at the first
 strobe.
+
+Self-test escapes after the IIP3 fix
+------------------------------------
+
+After the detectors' input capacitor was halved, 150 mismatch samples at ff_hot with
+the gain set to 14.5 dB gave 3 passing dice (samples 27, 102 and 107), where 135
+samples of the earlier circuit gave none. Their detector pairs lay 9.5 to 10.5 mV on
+the reference side, about 1.5 dB at the 6.5 mV/dB slope of that corner and gain, so
+the comparator's own offset decided them. Sample 27 still passed with the
+reference-check switch held off. The slope had fallen by about 30% with the smaller
+input, and the comparator's offset, which the larger slope had covered, now shows. It
+is open: larger latch devices in the comparator, or a detector gain restored by its
+load, are the candidates.

@@ -160,6 +160,11 @@ figures with the self-test's conditions and the model's parameters.
 | Route violations (flow) | 0 | 0 | OpenROAD flow, 100 MHz |
 | Worst setup or hold slack, 5% derate (flow) | 0 ns min | 0.34 ns slow, 0.113 ns fast | slow 1.08 V 125 C, fast 1.32 V -40 C Liberty |
 
+Three items stay open in `signoff/pending`: the 300-sample mismatch target, where
+3 of 150 samples at ff_hot pass the self-test with the gain at 14.5 dB (see Records),
+the CI time, 44 minutes against the 30 minute aim, and the wiring resistance of the
+drawn st_switch, which capacitance-only extraction does not show.
+
 A blank cell is a corner that the row does not run. The kick row holds the
 differential step of the detector outputs in the 100 ps after the verdict strobe
 within a quarter of the detector difference for 0.1 dB at ff_hot (9.4 mV/dB there).
@@ -182,17 +187,26 @@ above also holds.
 | Detector noise across the comparator inputs, switch on, no tone | 0.54, 0.43, 0.56, 0.51, 0.63 mV rms (tt, ss_cold, ss_hot, ff_cold, ff_hot), 0.60 to 0.87 mV rms between two strobes 250 ns apart | design bench detector_noise, .noise, lna_core and st_switch extracted |
 | Comparator's switched offset during the reference check | 8.1, 3.9, 5.6, 11.9, 15.2 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot), trip point within 0.23 mV of zero with the offset off | design bench comparator_offset, schematic, 60 kohm inputs, 0.42 mV steps |
 | Verdict strobe's kick at 16.0 dB, ff corners | 0.02 mV at ff_cold (sample 6), 0.05 mV at ff_hot (sample 3) | bench selftest, single runs beside the sign-off run |
+| Mismatch samples at 14.5 dB, ff_hot, present circuit | samples 1 to 150 of 300 run, 3 pass (samples 27, 102 and 107), detector-pair threshold sigma 0.44 dB, lowest sample threshold 0.54 dB over 14.5 dB, slope 6.50 mV/dB | `signoff sim benches/mismatch.toml selftest --corner ff_hot --at target_gain_db=14.5 --samples 150` and `python3 -m maavik.mismatch`, circuit of commit a73d4e7, all three blocks extracted |
+| Mismatch samples at 17.5 dB, ss_cold, present circuit | SSCOLD_NEW | `signoff sim benches/mismatch.toml selftest --corner ss_cold --at target_gain_db=17.5 --samples 100`, circuit of commit a73d4e7 |
 | Mismatch samples at 17.5 dB, ss_cold, detector input 0.4 pF | 300 of 300 pass, threshold sigma 0.087 dB, highest sample threshold 0.96 dB under 17.5 dB | `make mismatch_300` on commit 14f8170, all three blocks extracted |
 | Mismatch samples at 14.5 dB, ff_hot, detector input 0.4 pF | samples 1 to 135 of 300 run, none passes, threshold sigma 0.30 dB, lowest sample threshold 0.85 dB over 14.5 dB | `make mismatch_300` on commit 14f8170, stopped after 135 samples for lack of time |
 | Supply power at ff_hot, 1.32 V, 85 C | 11.88 mW (14.9 mW before the bias was rebuilt) | bench power at ff_hot, all three blocks extracted |
 | Start-up devices' current once the loops run | at most 0.5 pA at ss_cold, 1.12 nA at ff_hot (detector loop's sense and hold) | design bench startup_branch, schematic, end of both ramps |
 | Receive figures at tt, lna_core extracted finger by finger against merged | gain 21.34 against 22.60 dB, S11 -15.4 against -18.7 dB, noise figure 1.54 against 1.32 dB | benches lna_ac, lna_sp, lna_noise at tt, lna_bias schematic |
 
-The mismatch records ran before the detectors' input capacitor was halved for IIP3,
-which lowered the detector slope by about 30%, so they do not describe the present
-circuit. Their margins convert each sample's comparator input difference at the
-verdict strobe to dB through the detector slope of that circuit at the target gain
-(31.8 mV/dB at ss_cold and 17.5 dB, 9.7 mV/dB at ff_hot and 14.5 dB).
+The margins convert each sample's detector difference at the verdict strobe to dB
+through the detector slope at the target gain, from two runs without mismatch 0.5 dB
+either side, so they describe the detector pair alone and the comparator's own offset
+shows only in the verdict. The two records marked 0.4 pF ran before the detectors'
+input capacitor was halved for IIP3 (slopes 31.8 mV/dB at ss_cold and 17.5 dB,
+9.7 mV/dB at ff_hot and 14.5 dB), and there no sample of the 135 passed at 14.5 dB. On
+the present circuit the slope at ff_hot and 14.5 dB is 6.50 mV/dB, and three of 150
+samples pass although their detector pair is 9.5 to 10.5 mV on the reference side:
+the comparator's own offset exceeds that in those draws. Sample 27 still passed with
+the reference-check switch held off, so the switch is not the cause. The self-test
+rows of sign-off, 8 samples at each corner, are met. The 300-sample target is not,
+and it stays on the pending list.
 
 The power, start-up current and finger-by-finger records ran on earlier revisions of
 the same receive path. The finger-by-finger reading is lower, as signoff's own note on
