@@ -188,7 +188,7 @@ above also holds.
 | Comparator's switched offset during the reference check | 8.1, 3.9, 5.6, 11.9, 15.2 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot), trip point within 0.23 mV of zero with the offset off | design bench comparator_offset, schematic, 60 kohm inputs, 0.42 mV steps |
 | Verdict strobe's kick at 16.0 dB, ff corners | 0.02 mV at ff_cold (sample 6), 0.05 mV at ff_hot (sample 3) | bench selftest, single runs beside the sign-off run |
 | Mismatch samples at 14.5 dB, ff_hot, present circuit | samples 1 to 150 of 300 run, 3 pass (samples 27, 102 and 107), detector-pair threshold sigma 0.44 dB, lowest sample threshold 0.54 dB over 14.5 dB, slope 6.50 mV/dB | `signoff sim benches/mismatch.toml selftest --corner ff_hot --at target_gain_db=14.5 --samples 150` and `python3 -m maavik.mismatch`, circuit of commit a73d4e7, all three blocks extracted |
-| Mismatch samples at 17.5 dB, ss_cold, present circuit | SSCOLD_NEW | `signoff sim benches/mismatch.toml selftest --corner ss_cold --at target_gain_db=17.5 --samples 100`, circuit of commit a73d4e7 |
+| Mismatch samples at 17.5 dB, ss_cold, present circuit | samples 1 to 100 of 300 run, 100 pass, detector-pair threshold sigma 0.094 dB, highest sample threshold 0.90 dB under 17.5 dB, slope 24.9 mV/dB | `signoff sim benches/mismatch.toml selftest --corner ss_cold --at target_gain_db=17.5 --samples 100`, circuit of commit a73d4e7 |
 | Mismatch samples at 17.5 dB, ss_cold, detector input 0.4 pF | 300 of 300 pass, threshold sigma 0.087 dB, highest sample threshold 0.96 dB under 17.5 dB | `make mismatch_300` on commit 14f8170, all three blocks extracted |
 | Mismatch samples at 14.5 dB, ff_hot, detector input 0.4 pF | samples 1 to 135 of 300 run, none passes, threshold sigma 0.30 dB, lowest sample threshold 0.85 dB over 14.5 dB | `make mismatch_300` on commit 14f8170, stopped after 135 samples for lack of time |
 | Supply power at ff_hot, 1.32 V, 85 C | 11.88 mW (14.9 mW before the bias was rebuilt) | bench power at ff_hot, all three blocks extracted |
