@@ -535,8 +535,8 @@ offset exceeded that in those draws. The detector pair alone puts the threshold 
 sigma of 0.44 dB there, with the lowest sample 0.54 dB above 14.5 dB. At ss_cold with
 the gain set to 17.5 dB, 100 samples all passed, with a threshold sigma of 0.094 dB
 and the highest sample 0.90 dB under 17.5 dB. Before the detectors' input capacitor
-was halved for IIP3, none of 135 samples at
-ff_hot passed at 14.5 dB and all 300 at ss_cold passed at 17.5 dB.
+was halved for IIP3, none of 135 samples at ff_hot passed at 14.5 dB and all 300 at
+ss_cold passed at 17.5 dB.
 
 Reference check and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~
