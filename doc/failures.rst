@@ -262,8 +262,9 @@ against the specification's -14 dBm. With the LNA-side detector's input moved of
 rfout, the gain stayed flat over the three sweep levels (22.4691, 22.4690 and
 22.4686 dB at tt), so the distortion came from the detector: its weak-inversion
 device, driven at its source through 0.4 pF, returns a cubic current into rfout. Both
-detectors now take their input through 0.2 pF, which cuts the swing at the device by
-about 1.2 dB. The IIP3 rose to -12.28 dBm at tt and -11.97 dBm at ff_cold, and the
+detectors now take their input through 0.2 pF, which cuts the swing at the device
+(by about 1.2 dB, estimated as a capacitive divider with the source node's own
+capacitance, not simulated). The IIP3 rose to -12.28 dBm at tt and -11.97 dBm at ff_cold, and the
 worst corner is now ss_cold at -12.53 dBm. The detector slope at the threshold fell by
 about 30% (13.6 mV/dB at tt and 9.4 mV/dB at ff_hot, from the 14.5 and 17.5 dB rows),
 so a given offset weighs more in dB, and the threshold moved by 0.02 to 0.04 dB.

@@ -16,7 +16,7 @@ xrg ibias gate vss rppd w=0.5u l=19.2u b=0 ; 10 kohm, 20 ns with xcg so the gate
 xcg gate vss cap_cmim w=36.8u l=36.8u ; 2 pf, keeps the drain step's miller kick on the gate near 1 mv
 
 * detector, input coupled to the source
-xcin in src cap_cmim w=11.5u l=11.5u ; 0.2 pf, about 74 % reaches the source. The device's cubic current returns through it into rfout, and at 0.4 pf the lna's iip3 read -14.7 dbm
+xcin in src cap_cmim w=11.5u l=11.5u ; 0.2 pf. The device's cubic current returns through it into rfout, and at 0.4 pf the lna's iip3 read -14.7 dbm
 xrsrc vdd src vss rppd w=1u l=30.7u b=0 ; 8 kohm, gms*r near 0.6, five times the replica's 1.6 kohm at a fifth of its current
 xmdet rect gate src vdd sg13_lv_pmos w=40u l=1u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43u ; 40 um2 for 0.35 mV vt sigma, 2 uA in weak inversion
 
