@@ -98,6 +98,6 @@ plots: build
 	signoff sim $(CONFIG) lna_ac lna_sp lna_noise --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j $(CORES) --out build/plots
 	$(PYTHON) doc/plots.py build/plots
 
-# two tones on the transistors at tt against the model's iip3, into build/two_tone
+# the transistors' two-tone intercept at five corners against the model's, into build/two_tone
 two_tone: build
 	$(PYTHON) benches/two_tone.py --out build/two_tone

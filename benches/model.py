@@ -4,7 +4,10 @@ import resource
 import sys
 from pathlib import Path
 
-import numpy as np
+# one blas thread, because sign-off runs a bench at every corner at once
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -17,14 +20,11 @@ FREQUENCY = 2.44e9
 PERIOD = 1 / FREQUENCY
 SOURCE_OHM = 50.0
 
-# single-tone levels, available power of the antenna source. The gain moves by 0.01 to 0.04 dB
-# over them, reproduced to 0.001 dB with reltol 1e-6, while from -33 dbm up the gain no longer
-# follows a cubic (fit residual 0.24 over -33 to -21 dbm against 0.05 here, at tt)
-LEVELS_DBM = (-45.0, -39.0, -33.0)
-SETTLE_PERIODS = 24
-WINDOW_PERIODS = 12
+# available power of each of two tones, inside the region where im3 rises 3:1. With the
+# detector cut off, the products at -55 dbm a tone lie near -115 dbc, where the transient's own
+# error floor moves them, so the levels sit 10 db higher
+LEVELS_DBM = (-45.0, -40.0, -35.0)
 STEPS_PER_PERIOD = 64
-SWEEP_OPTIONS = "method=trap"
 
 # two tones 40 mhz apart, so every product falls on a 40 mhz grid that a 25 ns window resolves
 TONES = (2.44e9, 2.48e9)
@@ -105,20 +105,29 @@ def small_signal(folder):
     return result
 
 
+def two_tone_sources(index, level):
+    amplitude = emf(level)
+    return [
+        f"vtone_a{index} ant_{index} mid_{index} dc 0 sin(0 {amplitude:.9g} {TONES[0]:.6g})",
+        f"vtone_b{index} mid_{index} 0 dc 0 sin(0 {amplitude:.9g} {TONES[1]:.6g})",
+        f"rant_{index} ant_{index} rfin_{index} 50",
+    ]
+
+
+def products(time, signal, start, stop):
+    return model_fit.two_tone_products(time, signal, TONES, start, stop, HIGHEST_PRODUCT)
+
+
 def sweep(folder):
     lines = []
     for index, level in enumerate(LEVELS_DBM, 1):
-        lines += [
-            f"xlevel{index} rfin_{index} rfout_{index} vdd_pin receive_path",
-            f"vant_{index} ant_{index} 0 dc 0 sin(0 {emf(level):.9g} {FREQUENCY:.6g})",
-            f"rant_{index} ant_{index} rfin_{index} 50",
-        ]
+        lines += [f"xlevel{index} rfin_{index} rfout_{index} vdd_pin receive_path"] + two_tone_sources(index, level)
     nodes = " ".join(f"v(rfin_{i}) v(rfout_{i})" for i in range(1, len(LEVELS_DBM) + 1))
-    stop = (SETTLE_PERIODS + WINDOW_PERIODS) * PERIOD
+    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
     step = PERIOD / STEPS_PER_PERIOD
-    deck = preamble("model: transistor single-tone sweep at 2.44 ghz") + receive_path() + "\n".join(lines + [
+    deck = preamble("model: transistor two-tone sweep at 2.44 and 2.48 ghz") + receive_path() + "\n".join(lines + [
         "* trapezoidal steps, because gear damps the tank and reads the gain low",
-        f".option {SWEEP_OPTIONS}",
+        ".option method=trap",
         ".control",
         f"save {nodes}",
         f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
@@ -130,21 +139,15 @@ def sweep(folder):
     ngspice.run(deck, folder, "sweep")
 
     time, signals = model_fit.read_waveform(folder / "sweep_wave.txt", 2 * len(LEVELS_DBM))
-    start = SETTLE_PERIODS * PERIOD
-    harmonics = FREQUENCY * np.arange(1, 6)
-
-    def fundamental(signal, first, last):
-        return model_fit.phasors(time, signal, harmonics, first, last)[0]
-
-    rfin = np.array([fundamental(signals[2 * i], start, stop) for i in range(len(LEVELS_DBM))])
-    rfout = np.array([fundamental(signals[2 * i + 1], start, stop) for i in range(len(LEVELS_DBM))])
-    model_fit.write_sweep(folder / "sweep.txt", LEVELS_DBM, rfin, rfout)
-
-    # settling: the top level's gain over the half window before the fit's window
-    earlier = start - WINDOW_PERIODS / 2 * PERIOD
-    gain_early = fundamental(signals[-1], earlier, start) / fundamental(signals[-2], earlier, start)
-    drift_db = 20 * math.log10(abs(rfout[-1] / rfin[-1]) / abs(gain_early))
-    return model_fit.read_sweep(folder / "sweep.txt"), drift_db
+    columns = [[] for _ in model_fit.PHASORS]
+    for index in range(len(LEVELS_DBM)):
+        rfin_1, rfin_2, _, _ = products(time, signals[2 * index], TWO_TONE_SETTLE, stop)
+        rfout_1, rfout_2, lower, upper = products(time, signals[2 * index + 1], TWO_TONE_SETTLE, stop)
+        for column, value in zip(columns, (rfin_1, rfin_2, rfout_1, rfout_2, lower, upper)):
+            column.append(value)
+    columns = [np.array(column) for column in columns]
+    model_fit.write_sweep(folder / "sweep.txt", LEVELS_DBM, *columns)
+    return model_fit.read_sweep(folder / "sweep.txt")
 
 
 def load_noise(folder, card):
@@ -215,23 +218,16 @@ def model_run(folder, card, tone_dbm):
 
 def two_tone(time, rfout, tone_dbm, start, stop):
     """IIP3 of the lower and the upper IM3 product, in dBm."""
-    grid = SPACING * np.arange(1, round(HIGHEST_PRODUCT / SPACING) + 1)
-    spectrum = model_fit.phasors(time, rfout, grid, start, stop)
-
-    def at(frequency):
-        return spectrum[round(frequency / SPACING) - 1]
-
-    lower = model_fit.two_tone_iip3(tone_dbm, at(TONES[0]), at(2 * TONES[0] - TONES[1]))
-    upper = model_fit.two_tone_iip3(tone_dbm, at(TONES[1]), at(2 * TONES[1] - TONES[0]))
-    return lower, upper
+    fundamental_1, fundamental_2, lower, upper = products(time, rfout, start, stop)
+    return (model_fit.two_tone_iip3(tone_dbm, fundamental_1, lower),
+            model_fit.two_tone_iip3(tone_dbm, fundamental_2, upper))
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     ports = small_signal(folder)
-    (levels, rfin, rfout), drift_db = sweep(folder)
-    fit = model_fit.fit(levels, rfin, rfout)
+    fit = model_fit.fit(*sweep(folder))
     # the model bench keeps the mixer load, whose noise lna_noise has already counted
     share = load_noise(folder, model_card(fit, ports, 0.0))
     if share >= ports["en"]:
@@ -248,15 +244,8 @@ def main():
         "gain_error_db": abs(model_gain_db - ports["gain_db"]),
         "transistor_gain_db": ports["gain_db"],
         "model_gain_db": model_gain_db,
-        "a1_db": 20 * math.log10(abs(fit.a1)),
-        "a1_deg": math.degrees(np.angle(fit.a1)),
-        "a3_re": fit.a3_relative.real,
-        "a3_im": fit.a3_relative.imag,
-        "fit_residual": fit.residual,
-        "iip3_fit_dbm": fit.iip3_dbm,
-        "iip3_lower_dbm": iip3_lower,
-        "iip3_upper_dbm": iip3_upper,
-        "settle_drift_db": drift_db,
+        "transistor_iip3_dbm": fit.iip3_dbm,
+        "model_over_transistors_db": min(iip3_lower, iip3_upper) - fit.iip3_dbm,
         "zin_re": ports["zin"].real,
         "zin_im": ports["zin"].imag,
         "zout_re": ports["zout"].real,
@@ -267,6 +256,7 @@ def main():
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print("\n".join(model_fit.report(fit)))
 
 
 if __name__ == "__main__":

@@ -4,101 +4,71 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import model  # noqa: E402
-from maavik import model_fit, ngspice  # noqa: E402
+from maavik import ngspice  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-# available power of each tone; the intercept of the transistors moves with level, so two are kept
-TONE_LEVELS_DBM = (-45.0, -35.0)
-BENCH = """
-[[bench]]
-name = "two_tone"
-command = "python3 benches/two_tone.py"
-cell = ["xfmr", "tank_ind", "lna_core", "lna_bias", "mixer_load", "st_switch", "st_detector", "st_comparator"]
-"""
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+# the transistors' own intercept, 1.5 dB inside the specification's -14 dbm, and the model's
+# agreement with it
+TARGET_DBM = -12.5
+MODEL_WITHIN_DB = 0.5
+SIDES = ("lower", "upper")
 
 
-def label(level):
-    return f"m{abs(level):.0f}" if level < 0 else f"p{level:.0f}"
+def figures(log):
+    """The model bench's printed figures at one corner; every one that the record needs."""
+    if not log.is_file():
+        raise ngspice.SimulationError(f"{log}: no log, so the model bench did not run")
+    values = ngspice.figures(log.read_text())
+    names = ["iip3_dbm", "transistor_iip3_dbm", "worse_product_upper"]
+    for side in SIDES:
+        names += [f"iip3_{side}_dbm"] + [f"im3_slope_{side}_{index}" for index in (1, 2)]
+        names += [f"iip3_{side}_level{index}_dbm" for index in (1, 2, 3)]
+    return dict(zip(names, ngspice.need(values, *names, source=str(log))))
 
 
-def transistors(folder):
-    lines = []
-    for index, level in enumerate(TONE_LEVELS_DBM, 1):
-        amplitude = model.emf(level)
-        lines += [
-            f"xlevel{index} rfin_{index} rfout_{index} vdd_pin receive_path",
-            f"vtone_a{index} ant_{index} mid_{index} dc 0 sin(0 {amplitude:.9g} {model.TONES[0]:.6g})",
-            f"vtone_b{index} mid_{index} 0 dc 0 sin(0 {amplitude:.9g} {model.TONES[1]:.6g})",
-            f"rant_{index} ant_{index} rfin_{index} 50",
-        ]
-    nodes = " ".join(f"v(rfout_{i})" for i in range(1, len(TONE_LEVELS_DBM) + 1))
-    stop = model.TWO_TONE_SETTLE + model.TWO_TONE_WINDOW
-    step = model.PERIOD / model.STEPS_PER_PERIOD
-    deck = model.preamble("two_tone: transistors, 2.44 and 2.48 ghz") + model.receive_path() + "\n".join(lines + [
-        ".option method=trap",
-        ".control",
-        f"save {nodes}",
-        f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
-        f"wrdata two_tone_transistors.txt {nodes}",
-        ".endc",
-        ".end",
-        "",
-    ])
-    ngspice.run(deck, folder, "two_tone_transistors")
-    time, signals = model_fit.read_waveform(folder / "two_tone_transistors.txt", len(TONE_LEVELS_DBM))
-    return [model.two_tone(time, signal, level, model.TWO_TONE_SETTLE, stop) for level, signal in zip(TONE_LEVELS_DBM, signals)]
+def table(results):
+    lines = ["| Corner | Transistors, lower product | Transistors, upper product | IM3 slopes, worse product | Transistors, worse | Model | Model less transistors |",
+             "|---|---|---|---|---|---|---|"]
+    for corner, value in results.items():
+        worse = "upper" if value["worse_product_upper"] else "lower"
+        slopes = f"{value[f'im3_slope_{worse}_1']:.2f}, {value[f'im3_slope_{worse}_2']:.2f}"
+        sides = [", ".join(f"{value[f'iip3_{side}_level{index}_dbm']:.2f}" for index in (1, 2, 3)) for side in SIDES]
+        lines.append(f"| {corner} | {sides[0]} | {sides[1]} | {slopes} | {value['transistor_iip3_dbm']:.2f} ({worse}) "
+                     f"| {value['iip3_dbm']:.2f} | {value['iip3_dbm'] - value['transistor_iip3_dbm']:+.2f} |")
+    return lines
 
 
-def bench():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    if os.environ.get("SIGNOFF_CORNER") != "tt":
-        raise ngspice.SimulationError("the two-tone record is taken at tt only")
-
-    sides = transistors(folder)
-
-    ports = model.small_signal(folder)
-    (levels, rfin, rfout), _ = model.sweep(folder)
-    fit = model_fit.fit(levels, rfin, rfout)
-    _, _, model_sides = model.model_run(folder, model.model_card(fit, ports, ports["en"]), fit.iip3_dbm - model.TWO_TONE_BACKOFF_DB)
-    model_iip3 = min(model_sides)
-
-    print(f"model_iip3_dbm = {model_iip3:.3f}")
-    for level, (lower, upper) in zip(TONE_LEVELS_DBM, sides):
-        name = label(level)
-        print(f"transistors_{name}_lower_dbm = {lower:.3f}")
-        print(f"transistors_{name}_upper_dbm = {upper:.3f}")
-        print(f"transistors_{name}_asymmetry_db = {upper - lower:.3f}")
-        print(f"model_over_worse_side_{name}_db = {model_iip3 - min(lower, upper):.3f}")
-
-
-def record(config, out):
-    out = out.resolve()
-    out.mkdir(parents=True, exist_ok=True)
-    private = out / "two_tone.toml"
-    private.write_text(Path(config).read_text() + BENCH)
-    command = ["signoff", "sim", str(private), "two_tone", "--corner", "tt", "--out", str(out / "run")]
-    return subprocess.run(command, cwd=ROOT).returncode
+def verdicts(results):
+    worst = min(results, key=lambda corner: results[corner]["transistor_iip3_dbm"])
+    spread = max(abs(value["iip3_dbm"] - value["transistor_iip3_dbm"]) for value in results.values())
+    transistors = results[worst]["transistor_iip3_dbm"]
+    return [
+        f"transistor_iip3_worst_dbm = {transistors:.3f}",
+        f"model_against_transistors_worst_db = {spread:.3f}",
+        f"transistors at least {TARGET_DBM} dBm at every corner: {'met' if transistors >= TARGET_DBM else 'missed'} (worst at {worst})",
+        f"model within {MODEL_WITHIN_DB} dB of the transistors at every corner: {'met' if spread <= MODEL_WITHIN_DB else 'missed'}",
+    ]
 
 
 def main(argv=None):
-    if "SIGNOFF_DIR" in os.environ:
-        try:
-            bench()
-        except (ngspice.SimulationError, model_fit.FitError) as error:
-            print(f"two_tone: {error}", file=sys.stderr)
-            return 1
-        return 0
     parser = argparse.ArgumentParser(prog="python3 benches/two_tone.py")
     parser.add_argument("--config", default="signoff/maavik.toml")
     parser.add_argument("--out", type=Path, default=Path("build/two_tone"))
+    parser.add_argument("--jobs", default=str(os.cpu_count() or 1))
     args = parser.parse_args(argv)
-    return record(args.config, args.out)
+    out = args.out.resolve()
+    command = ["signoff", "sim", args.config, "model", "--corner", ",".join(CORNERS), "-j", args.jobs, "--out", str(out)]
+    run = subprocess.run(command)
+    try:
+        results = {corner: figures(out / "spec" / "model" / corner / "command.log") for corner in CORNERS}
+    except ngspice.SimulationError as error:
+        print(f"two_tone: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(["", "Two-tone IIP3 at 2.44 and 2.48 GHz, dBm, available power a tone, levels -45, -40, -35 dBm"]
+                    + table(results) + [""] + verdicts(results)))
+    return run.returncode
 
 
 if __name__ == "__main__":

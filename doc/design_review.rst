@@ -433,3 +433,165 @@ which row would show it.
      - Design bench comparator_offset: the trip point with the offset off lies
        within 0.23 mV of zero (the ramp's half step) at five corners. Rows
        selftest_design_gain, selftest_gain_17p5 and selftest_gain_14p5.
+
+Review of the finished specification
+------------------------------------
+
+With every row met and every planted fault caught, the landed design was read again by
+two readers with no part in it, one on the circuits and benches, one on the layouts, who
+showed each finding with runs on a copy. They also simulated the drawn blocks extracted
+with wire resistance, which the sign-off rows do not. L11, L12, P3 and P5 are built by
+later work and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L10
+     - The model's cubic term was fitted from single tones at -45 to -33 dBm, where
+       the transistors' IM3 already rose only 2.65:1, so row iip3 read -12.28 dBm at
+       tt while a two-tone transient on the transistors gave -14.35 dBm on the upper
+       product and -13.47 dBm on the lower, under the specification's -14 dBm.
+     - serious
+     - The model bench fits a3 from a two-tone transient on the transistors at three
+       levels, from the worse product, and refuses a sweep whose products do not rise
+       3:1 within 0.3 dB/dB. The LNA-side detector, whose cubic current returned into
+       rfout and made almost all of the IM3, is disconnected from rfout outside the
+       test (rows D1 to D4).
+     - Bench model at five corners, ``make two_tone`` at five corners, and
+       ``tests/test_model_fit.py``.
+   * - L11
+     - The comparator's offset is 7.2 mV sigma (input pair 3.8 mV, cross-coupled PMOS
+       3.6 mV, cross-coupled NMOS 4.6 mV), and with the detector slope of 6.5 mV/dB at
+       ff_hot, 3 of 150 dice passed with the gain at 14.5 dB.
+     - serious
+     - Not built yet. An input pair near weak inversion or a preamplifier, latch pairs
+       of larger area and L, and the project's own sigma row.
+     - On the pending list (mismatch_300).
+   * - L12
+     - The detector pair alone gives 3.0 mV of output offset sigma, and the detector
+       slope spreads from 24.9 mV/dB at ss_cold to 6.5 mV/dB at ff_hot.
+     - serious
+     - Not built yet. A slope held within 2:1 over corners, or a decision that an
+       offset can only make fail, and both detectors drawn as one matched cell.
+     - On the pending list (mismatch_300).
+   * - L13
+     - The drawn st_switch's wiring moved the open-port threshold from 15.32 to
+       14.85 dB at ff_hot once its resistance counted (vss return 0.73 ohm, att node
+       1.5 ohm).
+     - serious
+     - The shunt return and the att node drawn as plates with full via arrays up to
+       top metal, the series units among the shunt units, the series switch under
+       the array's centre.
+     - ``make rc_record``.
+   * - L14
+     - M1's gate rails (3.45 ohm average over 138 fingers) raised the noise figure by
+       0.27 to 0.30 dB, and the source pin at one end of the plate (0.49 ohm) took
+       M1's gm at ss_hot from 60.79 to 57.15 mS, under row m1_gm.
+     - serious
+     - M1's gate fed at the centre of each finger section from a top-metal bus with
+       strapped rails, the source pin at the plate's centre with a top-metal strap.
+     - ``make rc_record``.
+   * - L15
+     - The replica and the bias cell's matched units were two-finger devices on their
+       own active while M1 sits in runs of 46 fingers, a difference that no model
+       without stress terms can show.
+     - moderate
+     - The copies placed in runs of active of the same finger pitch with dummy gates.
+     - Layout scripts of lna_core and lna_bias, read with their pictures.
+   * - L16
+     - Nothing guarded the tone's leakage to the antenna with the test off (-60.3 dBm
+       at tt, -59.5 dBm at ss_hot, through 0.11 pF from att to rfin).
+     - minor
+     - The project's own row tone_leakage, at most -55 dBm at every corner.
+     - Bench tone_leakage at five corners.
+   * - L17
+     - CI ran 44 minutes on 8 cores, mostly 152 self-test verdicts of about 100 s of
+       CPU each, and would need about three hours on 2 cores.
+     - serious
+     - Each verdict made cheaper, never fewer runs.
+     - The wall and CPU time of a clean-clone ``.ci/run``, in the README.
+   * - P1
+     - The plan's sequence had lost the reference check, so a self-test in power-down
+       would pass about half of all dice.
+     - serious
+     - The sequence keeps its reference check and switched offset, and pass needs both
+       decisions. The RTL already did.
+     - Rows selftest_dead_bias, selftest_no_tone and their check rows. The power-down
+       row comes with the modes, not built yet.
+   * - P2
+     - Switching both detectors on with st_en leaves them unsettled at the reference
+       check, and switching only the LNA-side one undoes L7.
+     - serious
+     - Both detectors stay biased, and the LNA-side detector is disconnected from
+       rfout by a PMOS series switch outside the test.
+     - Rows selftest_no_tone_check and selftest_dead_bias_check.
+   * - P3
+     - The self-test budget left out the open port, and the 300-sample criterion asked
+       for more room than the budget gives.
+     - serious
+     - Not built yet. The budget taken at the two tightest cases with the threshold
+       re-centred, at most 0.2 dB random sigma, and a room of 4 sigma plus 0.2 dB.
+     - On the pending list (mismatch_300).
+   * - P4
+     - The cost table left out runs already in CI and costed a verdict at 45 s where it
+       took about 100 s.
+     - serious
+     - Every row costed before it is built, and a verdict brought to 45 s of CPU.
+     - The wall and CPU time of a clean-clone ``.ci/run``, in the README.
+   * - P5
+     - Power-down held by pd keeps the start-up injectors drawing about 3 uA each.
+     - moderate
+     - Not built yet. pd holds the sense nodes and cuts the clamps.
+     - Comes with the power-down rows.
+
+Detector disconnect switch
+--------------------------
+
+The LNA-side detector's switch was read before it was built by a reviewer who had no
+part in it, working by hand from the netlists with single-device runs of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A PMOS switch in front of each detector, with the reference switch's gate at vss,
+       has no gate drive on the reference side, because ref sits near 0 V on the
+       divider. A resistor to vdd then saturates the switch, the reference detector
+       receives 37 to 39 dB less, every good die loses the reference check, and 5 to
+       9 uA flow from vdd into the divider.
+     - serious
+     - Both detectors take their input through a 4 pF DC block, and both sides of each
+       switch sit at vdd through 50 kohm, so both channels are at vdd and draw no current.
+     - Rows selftest_design_gain, selftest_gain_17p5 and the check rows.
+   * - D2
+     - With the detector on rfout only during the test, the test sees a gain different
+       from the one in use, by 0.35 to 0.53 dB with the switch gate driven through an
+       inverter's output resistance.
+     - moderate
+     - The gain of the shunt search stays the gain in use (st_en low). The switch gate
+       carries a 1 pF decap, and the threshold is read again at five corners.
+     - ``make threshold`` at five corners.
+   * - D3
+     - A 10 um switch (150 to 280 ohm on) would cost about 15% of detector slope.
+     - moderate
+     - The switch is 20 um wide (80 to 150 ohm).
+     - ``make threshold``, and the slope record with the detector work.
+   * - D4
+     - One switch gate driven through an inverter and the other tied hard to vss would
+       read the two detectors differently at RF.
+     - minor
+     - Each detector carries its own inverter and gate decap, so both gates are driven
+       alike. The reference detector's sense input is tied to vdd.
+     - ``make threshold`` at five corners.

@@ -15,10 +15,11 @@ xbias vdd vss ibias_lna ibias_det lna_bias
 
 * self-test
 * the detectors stay biased, so that the reference check right after the command
-* finds them settled
+* finds them settled. the lna-side detector reaches rfout only while st_en is high, because its
+* cubic current held the lna's iip3 at -14.4 dbm, and the reference detector's switch stays on
 xswitch vdd vss tone rfin ref st_en_buf st_switch
-xdet_lna vdd vss rfout det_lna vdd ibias_det st_detector
-xdet_ref vdd vss ref det_ref vdd ibias_det st_detector
+xdet_lna vdd vss rfout det_lna vdd ibias_det st_en_buf st_detector
+xdet_ref vdd vss ref det_ref vdd ibias_det vdd st_detector
 xcmp vdd vss det_lna det_ref cmp_clk_buf st_en_buf cmp_out st_comparator
 
 * estimated wire loads
