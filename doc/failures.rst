@@ -284,3 +284,41 @@ reference-check switch held off. The slope had fallen by about 30% with the smal
 input, and the comparator's offset, which the larger slope had covered, now shows. It
 is open: larger latch devices in the comparator, or a detector gain restored by its
 load, are the candidates.
+
+IIP3 met by a fit outside the cubic region
+------------------------------------------
+
+Row iip3 read -12.28 dBm at tt from a cubic fitted to single tones at -45 to -33 dBm,
+while a two-tone transient on the transistors gave -14.40 dBm on the upper product
+and -13.40 dBm on the lower (-65 to -55 dBm a tone, IM3 rising 2.98 to 2.99 dB/dB).
+Over the single-tone levels the transistors' IM3 rose only about 2.65:1, so the fit
+read the intercept where it had already moved. The model bench now fits a3 from the
+worse product of a two-tone sweep and refuses one whose products do not rise 3:1
+within 0.3 dB/dB. With the LNA-side detector's input moved off rfout in a copy, the
+worse product read +2.2 dBm at tt, so the detector made almost all of the IM3. The
+detector is now cut off from rfout outside the test (next entry). The transistors'
+products at -65 dBm a tone then lie 134 dB under the tones, where the trapezoidal
+transient's own error moved them by 2 dB from 64 to 128 steps a period, so the sweep
+moved to -45, -40 and -35 dBm a tone, where they rise 3.00 to 3.04 dB/dB at every
+corner.
+
+Reference detector's switch without gate drive
+----------------------------------------------
+
+The first plan for the detector switch put a PMOS in front of each detector, with the
+reference detector's gate at vss. Its review found that ref sits near 0 V on the
+divider, so that switch would have had no gate drive, a resistor to vdd would have
+saturated it, and every good die would have lost the reference check, while 5 to 9 uA
+flowed from vdd into the divider. Both detectors now take their input through a 4 pF
+DC block, with both sides of the switch held at vdd through 50 kohm. The circuit was
+built that way, so the fault was never simulated.
+
+Planted fault that the detector switch hid
+------------------------------------------
+
+With the detector cut off, the planted fault xfmr_source_reversed read -13.65 dBm of
+IIP3 at tt and -11.90 dBm at ff_cold, no longer under row iip3's -14 dBm, because the
+fault had moved the figure mainly through the detector. The fault now names row
+input_match, where it reads +6.2 to +7.3 dB of S11. A new planted fault,
+detector_always_connected, leaves the LNA-side detector on rfout, and bench model
+refuses its sweep because the products no longer rise 3:1.
