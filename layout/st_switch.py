@@ -1,5 +1,3 @@
-import math
-
 import pya
 
 # unit counts, fingers and decap sides as in the netlist
@@ -9,7 +7,6 @@ SHUNT_FINGERS = 50
 TRACK_FINGERS = 30
 SERIES_GATE_CAP = 36.8
 TRACK_GATE_CAP = 26.0
-ROWS = 3
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0), "Metal1": (8, 0),
@@ -24,16 +21,13 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 CUTS = {"Metal1": (0.19, 0.29, 0.05), "Metal2": (0.19, 0.29, 0.05), "Metal3": (0.19, 0.29, 0.05),
         "Metal4": (0.19, 0.29, 0.05), "Metal5": (0.42, 0.42, 0.42), "TopMetal1": (0.9, 1.06, 0.5)}
 
+PIECE = 5.0
+
 FINGER = 4.0
 PITCH = 0.51
 
 # 2 um rppd units at the salicide block's least gap (Sal.b)
 SLOT = 2.82
-ROW_PITCH = 3.76
-
-# nets at each unit's lower and upper head
-ENDS = {"xrser": ("tone", "att"), "xrsh": ("vss", "att"), "xrd1": ("dt", "ref"), "xrd2": ("d2", "ref"),
-        "xrd3": ("d2", "d3"), "xrd4": ("vss", "d3"), "dummy": ("vss", "vss")}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -62,6 +56,19 @@ def stack(bottom, top, x1, y1, x2, y2):
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     for metal in levels:
         rect(metal, x1, y1, x2, y2)
+
+    # a long array goes in pieces 0.3 apart, because Magic's resistance extraction joins the layers
+    # of one array at a single point, which would send a bar's whole current along its lower metal
+    across, up = max(1, round((x2 - x1) / PIECE)), max(1, round((y2 - y1) / PIECE))
+    width = (x2 - x1 + 0.3) / across if across > 1 else x2 - x1 + 0.3
+    height = (y2 - y1 + 0.3) / up if up > 1 else y2 - y1 + 0.3
+    for i in range(across):
+        for j in range(up):
+            cuts(bottom, top, x1 + i * width, y1 + j * height, x1 + (i + 1) * width - 0.3, y1 + (j + 1) * height - 0.3)
+
+
+def cuts(bottom, top, x1, y1, x2, y2):
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     params = {"b_layer": bottom, "t_layer": top}
     for metal in levels[:-1]:
         key = {"Metal5": "vt1", "TopMetal1": "vt2"}.get(metal, "vn")
@@ -164,8 +171,28 @@ def segments(nets):
 # decaps at the sides, switches under the array, drivers on top
 BAND = 1.8
 MIDDLE = BAND + 4.75
-ROW0 = BAND + 6.6
-TOP = ROW0 + ROW_PITCH * (ROWS - 1) + 3.0
+
+# three rows of attenuator units between lines att, vss, att, vss and tone from the bottom, so that
+# every series unit's att head faces shunt heads across one line and the lowest att line sits on
+# the series switch; the heights buy via cuts on the vss lines and width on the att lines
+COLUMNS = 38
+HEIGHTS = (2.0, 6.0, 4.0, 3.0)
+BUS = 6.0
+ROW_Y = (10.0, 18.26, 24.52)
+LINES = [(ROW_Y[0] - 0.13 - HEIGHTS[0], ROW_Y[0] - 0.13), (ROW_Y[0] + 2.13, ROW_Y[1] - 0.13),
+         (ROW_Y[1] + 2.13, ROW_Y[2] - 0.13), (ROW_Y[2] + 2.13, ROW_Y[2] + 2.13 + HEIGHTS[3])]
+assert all(abs(y2 - y1 - h) < 1e-6 for (y1, y2), h in zip(LINES, HEIGHTS))
+TONE_BUS = (LINES[3][1] + 0.6, LINES[3][1] + 0.6 + BUS)
+
+# the divider in four rows of its own at the right, dt at the bottom over the tracking switch
+DIVIDER_COLUMNS = 8
+DIVIDER_Y = [10.0 + 3.76 * r for r in range(4)]
+DIVIDER_LINES = [(DIVIDER_Y[0] - 2.13, DIVIDER_Y[0] - 0.13)]
+DIVIDER_LINES += [(DIVIDER_Y[r] + 2.13, DIVIDER_Y[r + 1] - 0.13) for r in range(3)]
+DIVIDER_LINES += [(DIVIDER_Y[3] + 2.13, DIVIDER_Y[3] + 3.13)]
+
+TOP = TONE_BUS[1] + 0.6
+RFIN_LOW = -6.0
 UPPER = TOP + 0.78
 
 series_gate_cap = capacitor(0.0, 0.0, SERIES_GATE_CAP, SERIES_GATE_CAP)
@@ -173,132 +200,144 @@ ens_x = series_gate_cap[2] + 1.0
 enb_x = ens_x + 1.0
 ring_left = enb_x + 1.2
 
-# switch row
+# switch row, the attenuator centred over the series switch and the divider over the tracking switch
 shunt_x = ring_left + 1.8
 shunt_right = shunt_x + 0.30 + PITCH * SHUNT_FINGERS
 series_x = shunt_right + 1.4
 series_right = series_x + 0.30 + PITCH * SERIES_FINGERS
-track_x = series_right + 1.4
-track_right = track_x + 0.30 + PITCH * TRACK_FINGERS
-
-# half the series units at the right end of the bottom row and half over them, so that tone and dt
-# sit over the tracking switch; spare places at the end of the last row are dummies
-lead = math.ceil(UNITS["xrser"] / 2)
-divider = [name for name in ("xrd1", "xrd2", "xrd3", "xrd4") for _ in range(UNITS[name])]
-columns = max(math.ceil(sum(UNITS.values()) / ROWS), lead + len(divider))
-first_row = ["xrser"] * lead + divider
-first_row += ["xrsh"] * (columns - len(first_row))
-rest = ["xrser"] * (UNITS["xrser"] - lead) + ["xrsh"] * (UNITS["xrsh"] - first_row.count("xrsh"))
-rest += ["dummy"] * (columns * (ROWS - 1) - len(rest))
-assert len(rest) == columns * (ROWS - 1) and first_row.count("xrsh") <= UNITS["xrsh"]
-rows = [first_row] + [rest[columns * r:columns * (r + 1)] for r in range(ROWS - 1)]
-slots = [["dummy"] + row[::-1] + ["dummy"] for row in rows]
-
-boundary = (track_x + track_right) / 2
-array_x = round(boundary + 0.41 - SLOT * (columns - lead + 1), 2)
-array_right = array_x + SLOT * (columns + 1) + 2.0
-assert array_x > ring_left + 1.3, "the array runs past the switch row's left end"
-ring_right = round(max(array_right + 1.3, track_right + 1.8), 2) + 0.78
+array_x = round((series_x + series_right) / 2 - (SLOT * (COLUMNS - 1) + 2.0) / 2, 2)
 
 
 def slot_x(k):
     return array_x + SLOT * k
 
 
-def line(r, upper):
-    y = ROW0 + ROW_PITCH * r
-    return (y + 2.13, y + 2.73) if upper else (y - 0.73, y - 0.13)
-
-
-def drop(strap, r, upper, top="Metal3"):
-    # strap onto a line's Metal2
-    y1, y2 = line(r, upper)
-    stack("Metal2", top, strap[0], y1, strap[1], y2)
-
+# the tracking switch's dt half under the divider, its tone half under the tone riser
+first_divider = COLUMNS + 1
+divider_right = slot_x(first_divider + DIVIDER_COLUMNS - 1) + 1.98
+track_x = round(divider_right - (0.30 + PITCH * TRACK_FINGERS) / 2, 2)
+track_right = track_x + 0.30 + PITCH * TRACK_FINGERS
+boundary = (track_x + track_right) / 2
+riser = (divider_right + 0.6, track_right - 0.05)
+ring_right = round(max(riser[1] + 1.3, track_right + 1.8), 2) + 0.78
+assert slot_x(-1) > ring_left + 1.3 and track_x > series_right + 1.4
 
 guard_ring(ring_left, 0.0, ring_right, TOP + 0.78)
 place("ptap1", {"w": f"{ring_right - ring_left - 1.56:g}u", "l": "0.78u"}, ring_left + 0.78, MIDDLE)
 rect("Metal1", ring_left + 0.14, MIDDLE + 0.14, ring_right - 0.14, MIDDLE + 0.64)
 
-# resistor units and their lines
-for r, row in enumerate(slots):
-    for k in range(columns + 2):
-        place("rppd", {"w": "2u", "l": "2u", "b": "0"}, slot_x(k), ROW0 + ROW_PITCH * r)
-    for upper in (False, True):
-        for net, k1, k2 in segments([ENDS[name][upper] for name in row]):
-            x1, x2 = slot_x(k1) + 0.02, slot_x(k2) + 1.98
-            y1, y2 = line(r, upper)
-            stack("Metal1", "Metal2", x1, y1, x2, y2)
-            if net == "vss":
-                # out to the ring on Metal1 alone, clear of the ring's via stacks
-                assert k1 == 0 or k2 == columns + 1, f"vss inside row {r}"
-                left = ring_left + 0.3 if k1 == 0 else x1
-                right = ring_right - 0.3 if k2 == columns + 1 else x2
-                rect("Metal1", left, y1, right, y2)
+# series units spread along the top row among its shunt units, the two rows below all shunt
+series_at = sorted({round((i + 0.5) * COLUMNS / UNITS["xrser"]) for i in range(UNITS["xrser"])})
+assert len(series_at) == UNITS["xrser"] and 3 * COLUMNS - UNITS["xrser"] == UNITS["xrsh"]
+top_nets = ["tone" if k in series_at else "vss" for k in range(COLUMNS)]
 
-# straps: att at each column's left, tone, dt and ref at its right
-plate = (shunt_x + 0.05, series_right - 0.05)
-track = (track_x + 0.3, boundary - 0.3)
-reference, tones, dts = [], 0, 0
-taken = {}
-for k in range(1, columns + 1):
-    a = (slot_x(k) - 0.1, slot_x(k) + 0.7)
-    b = (slot_x(k) + 1.3, slot_x(k) + 2.1)
-    taken[k] = []
+for k in range(-1, COLUMNS + 1):
+    for y in ROW_Y:
+        place("rppd", {"w": "2u", "l": "2u", "b": "0"}, slot_x(k), y)
 
-    attenuated = [r for r in range(ROWS) if ENDS[slots[r][k]][1] == "att"]
-    if attenuated:
-        low = BAND + 2.3 if plate[0] <= a[0] and a[1] <= plate[1] else line(attenuated[0], True)[0]
-        rect("Metal3", a[0], low, a[1], line(attenuated[-1], True)[1])
-        for r in attenuated:
-            drop(a, r, True)
 
-    lower, upper = ENDS[slots[0][k]]
-    if lower == "tone":
-        rows_up = 1
-        while rows_up < ROWS and ENDS[slots[rows_up][k]][0] == "tone":
-            rows_up += 1
-        rect("Metal3", b[0], BAND + 2.3, b[1], line(rows_up - 1, False)[1])
-        taken[k].append((BAND + 2.3, line(rows_up - 1, False)[1]))
-        for r in range(rows_up):
-            drop(b, r, False)
-        tones += 1
-    if lower == "dt" and track[0] <= b[0] and b[1] <= track[1]:
-        rect("Metal3", b[0], BAND + 0.3, b[1], line(0, False)[1])
-        taken[k].append((BAND + 0.3, line(0, False)[1]))
-        drop(b, 0, False)
-        stack("Metal2", "Metal3", b[0], BAND + 0.3, b[1], BAND + 1.7)
-        dts += 1
-    if upper == "ref":
-        rect("Metal3", b[0], line(0, True)[0], b[1], UPPER + 0.8)
-        taken[k].append((line(0, True)[0], UPPER + 0.8))
-        drop(b, 0, True)
-        reference.append(b)
-assert tones and dts, "tone or dt has no strap to the tracking switch"
+def span(k1, k2):
+    return slot_x(k1) + 0.02, slot_x(k2) + 1.98
 
-# ref over the ring
-rect("Metal3", reference[0][0], UPPER + 0.2, reference[-1][1], UPPER + 0.8)
-label("ref", "Metal3", reference[0][0] + 0.4, UPPER + 0.5)
 
-# vss plane on Metal4, reached wherever a column's right place is free, because the lines alone
-# would add tenths of an ohm to the shunt leg's 3 ohm
-for k in range(1, columns + 1):
-    b = (slot_x(k) + 1.3, slot_x(k) + 2.1)
-    for r in range(ROWS):
-        y1, y2 = line(r, False)
-        if ENDS[slots[r][k]][0] == "vss" and all(y2 + 0.3 < low or high < y1 - 0.3 for low, high in taken[k]):
-            drop(b, r, False, top="Metal4")
-rect("Metal4", ring_left + 0.1, line(0, False)[0], ring_right - 0.1, line(ROWS - 1, True)[1])
-for x in (ring_left + 0.1, ring_right - 0.7):
-    stack("Metal1", "Metal4", x, line(0, False)[0], x + 0.6, line(ROWS - 1, True)[1])
+# att lines, joined by a strap in every gap between columns through the vss line
+for y1, y2 in (LINES[0], LINES[2]):
+    stack("Metal1", "Metal3", span(0, COLUMNS - 1)[0], y1, span(0, COLUMNS - 1)[1], y2)
+for k in range(COLUMNS - 1):
+    centre = slot_x(k) + 2.41
+    for metal in ("Metal1", "Metal2", "Metal3"):
+        rect(metal, centre - 0.15, LINES[0][0], centre + 0.15, LINES[2][1])
 
-# ground pin on a TopMetal2 plate over the plane, because the shunt leg's return to wherever vss
-# is picked up adds to its 3 ohm as well
-low, high = line(0, False)[0], line(ROWS - 1, True)[1]
-rect("TopMetal2", ring_left + 0.1, low, ring_right - 0.1, high)
-for x in [ring_left + 3.0 + 6.0 * j for j in range(int((ring_right - ring_left - 7.0) / 6.0) + 1)]:
-    stack("Metal4", "TopMetal2", x, low, x + 3.0, high)
-label("vss", "TopMetal2", (ring_left + ring_right) / 2, (low + high) / 2)
+# vss line cut into one island per column, each up to the Metal4 plate
+for k in range(COLUMNS):
+    stack("Metal1", "Metal4", *span(k, k)[:1], LINES[1][0], span(k, k)[1], LINES[1][1])
+
+# top line: vss islands up to the plate, tone islands up into the tone bus
+for net, k1, k2 in segments(top_nets):
+    x1, x2 = span(k1, k2)
+    if net == "vss":
+        stack("Metal1", "Metal4", x1, LINES[3][0], x2, LINES[3][1])
+    else:
+        stack("Metal1", "Metal3", x1, LINES[3][0], x2, TONE_BUS[0] + 0.5)
+
+# end columns are dummies with both heads on vss
+for k in (-1, COLUMNS):
+    for y1, y2 in LINES:
+        stack("Metal1", "Metal4", *span(k, k)[:1], y1, span(k, k)[1], y2)
+
+# att down to the series and shunt switches over the guard strip
+stack("Metal2", "Metal3", shunt_x + 0.05, BAND + 2.3, series_right - 0.05, BAND + 3.7)
+rect("Metal3", shunt_x + 0.05, BAND + 2.3, series_right - 0.05, BAND + 4.6)
+rect("Metal3", span(0, 0)[0], BAND + 2.3, series_right - 0.05, LINES[0][1])
+rect("Metal2", series_x + 0.05, BAND + 2.3, series_right - 0.05, LINES[0][1])
+
+# divider units: xrd1 in the bottom row, the other legs over it, spare places dummies on ref
+divider_rows = [["xrd1"] * UNITS["xrd1"]] + [[name] * UNITS[name] for name in ("xrd2", "xrd3", "xrd4")]
+divider_rows = [row + ["dummy"] * (DIVIDER_COLUMNS - len(row)) for row in divider_rows]
+assert all(len(row) == DIVIDER_COLUMNS for row in divider_rows)
+DIVIDER_ENDS = {"xrd1": ("dt", "ref"), "xrd2": ("ref", "d2"), "xrd3": ("d2", "d3"), "xrd4": ("d3", "vss"),
+                "dummy": ("ref", "ref")}
+for r, row in enumerate(divider_rows):
+    for j in range(DIVIDER_COLUMNS):
+        place("rppd", {"w": "2u", "l": "2u", "b": "0"}, slot_x(first_divider + j), DIVIDER_Y[r])
+for i, (y1, y2) in enumerate(DIVIDER_LINES):
+    below = divider_rows[i - 1] if i else None
+    above = divider_rows[i] if i < 4 else None
+    nets = [DIVIDER_ENDS[above[j]][0] if above else DIVIDER_ENDS[below[j]][1] for j in range(DIVIDER_COLUMNS)]
+    if below and above:
+        assert all(DIVIDER_ENDS[below[j]][1] == nets[j] for j in range(DIVIDER_COLUMNS))
+    for net, j1, j2 in segments(nets):
+        x1, x2 = span(first_divider + j1, first_divider + j2)
+        stack("Metal1", "Metal4" if net in ("vss", "dt") else "Metal2", x1, y1, x2, y2)
+
+# the dummies' islands tied to ref
+dummy_strap = span(first_divider + UNITS["xrd2"], first_divider + DIVIDER_COLUMNS - 1)
+rect("Metal3", dummy_strap[0], DIVIDER_LINES[1][0], dummy_strap[1], DIVIDER_LINES[4][1])
+for y1, y2 in DIVIDER_LINES[1:]:
+    stack("Metal2", "Metal3", dummy_strap[0], y1, dummy_strap[1], y2)
+label("ref", "Metal2", span(first_divider, first_divider)[0] + 0.5, sum(DIVIDER_LINES[1]) / 2)
+
+# dt down to the tracking switch's lower bar on a Metal4 plate over the whole switch, and the tone
+# on Metal3 over its upper bar, so that no strip reaches its net along a bar's Metal2
+dt_plate = (slot_x(first_divider) + 0.02, track_right - 0.05)
+rect("Metal4", dt_plate[0], BAND + 0.3, dt_plate[1], DIVIDER_LINES[0][1])
+assert track_x > dt_plate[0] and divider_right < dt_plate[1]
+
+
+def tiles(bottom, top, x1, y1, x2, y2, size=10.0):
+    # via arrays in tiles, 0.3 apart so that neighbouring arrays keep their cut space
+    across = max(1, round((x2 - x1) / size))
+    up = max(1, round((y2 - y1) / size))
+    width, height = (x2 - x1 + 0.3) / across, (y2 - y1 + 0.3) / up
+    for i in range(across):
+        for j in range(up):
+            stack(bottom, top, x1 + i * width, y1 + j * height, x1 + (i + 1) * width - 0.3,
+                  y1 + (j + 1) * height - 0.3)
+
+
+# vss plates from Metal4 to TopMetal2 over both blocks, pin at the centre, because every 0.01 ohm
+# of the shunt leg's return moves the injected level by 0.02 db
+plate_top = TONE_BUS[0] - 2.0
+plate_low = DIVIDER_LINES[0][1] + 0.6
+rect("Metal4", ring_left + 0.1, LINES[0][0], dt_plate[0] - 0.86, LINES[3][1])
+rect("Metal4", ring_left + 0.1, plate_low, divider_right, LINES[3][1])
+rect("Metal5", ring_left + 0.1, LINES[0][0], divider_right, LINES[3][1])
+for metal in ("TopMetal1", "TopMetal2"):
+    rect(metal, ring_left + 1.7, LINES[0][0], divider_right, plate_top)
+tiles("Metal4", "TopMetal2", ring_left + 1.7, plate_low, divider_right, plate_top)
+stack("Metal1", "Metal4", ring_left + 0.1, LINES[0][0], ring_left + 0.7, LINES[3][1])
+label("vss", "TopMetal2", (slot_x(0) + slot_x(COLUMNS - 1)) / 2, (LINES[0][0] + plate_top) / 2)
+
+# tone bus from Metal1 to TopMetal2 over the top line, and a riser down to the tracking switch
+rect("Metal1", span(0, 0)[0], TONE_BUS[0], riser[1], TONE_BUS[1])
+tiles("Metal1", "TopMetal2", span(0, 0)[0], TONE_BUS[0], riser[1], TONE_BUS[1])
+for metal in METALS[1:]:
+    rect(metal, span(0, 0)[0], TONE_BUS[0], riser[1], TONE_BUS[1])
+rect("Metal3", riser[0], BAND + 2.3, riser[1], TONE_BUS[0])
+stack("Metal3", "Metal5", riser[0], plate_low, riser[1], TONE_BUS[0] - 0.3)
+for metal in ("Metal3", "Metal4", "Metal5"):
+    rect(metal, riser[0], TONE_BUS[0] - 0.5, riser[1], TONE_BUS[0])
+label("tone", "TopMetal2", (slot_x(0) + slot_x(COLUMNS - 1)) / 2, sum(TONE_BUS) / 2)
 
 # shunt switch, sources down to the ring
 device("nmos", shunt_x, BAND, FINGER, SHUNT_FINGERS)
@@ -312,28 +351,33 @@ device("nmos", series_x, BAND, FINGER, SERIES_FINGERS)
 gate_ring(series_x, SERIES_FINGERS)
 bars(series_x, SERIES_FINGERS, upper=0)
 stack("Metal2", "Metal3", series_x + 0.05, BAND + 0.3, series_right - 0.05, BAND + 1.7)
-rect("Metal3", series_x + 0.05, 0.1, series_right - 0.05, BAND + 1.7)
-label("rfin", "Metal3", (series_x + series_right) / 2, 0.6)
 
-# att plate
-stack("Metal2", "Metal3", shunt_x + 0.05, BAND + 2.3, series_right - 0.05, BAND + 3.7)
-rect("Metal3", plate[0], BAND + 2.3, plate[1], BAND + 4.6)
+# rfin on plates up to TopMetal2, out past the ring's lower edge, pin at the centre, because its
+# wiring adds to the switch's on resistance into the lna input
+for metal in METALS[2:]:
+    rect(metal, series_x + 0.05, RFIN_LOW, series_right - 0.05, BAND + 1.7)
+tiles("Metal3", "TopMetal2", series_x + 0.05, RFIN_LOW, series_right - 0.05, BAND + 1.7)
+label("rfin", "TopMetal2", (series_x + series_right) / 2, (RFIN_LOW + BAND + 1.7) / 2)
 
 # tracking switch and tone plate
 device("nmos", track_x, BAND, FINGER, TRACK_FINGERS)
 gate_ring(track_x, TRACK_FINGERS)
 bars(track_x, TRACK_FINGERS, upper=1)
-stack("Metal2", "Metal3", boundary + 0.3, BAND + 2.3, track_right - 0.05, BAND + 3.7)
-rect("Metal3", boundary + 0.3, BAND + 2.3, ring_right + 2.0, BAND + 4.6)
-label("tone", "Metal3", ring_right + 1.5, BAND + 3.0)
+stack("Metal2", "Metal3", track_x + 0.05, BAND + 2.3, track_right - 0.05, BAND + 3.7)
+rect("Metal3", track_x + 0.05, BAND + 2.3, riser[1], BAND + 4.6)
+stack("Metal2", "Metal4", track_x + 0.05, BAND + 0.3, track_right - 0.05, BAND + 1.7)
 
 # gate lines
 rect("Metal2", enb_x, BAND + 3.95, shunt_right - 0.3, BAND + 4.55)
 for x in [shunt_x + 1.0 + 2.55 * j for j in range(int((shunt_right - shunt_x - 1.5) / 2.55) + 1)]:
     via12(x, BAND + 4.33, rows=1)
-rect("Metal2", ens_x, BAND - 0.7, series_right, BAND - 0.1)
-for x in [series_x + 1.0 + 2.55 * j for j in range(int((series_right - series_x - 1.5) / 2.55) + 1)]:
+# the series gate on a wide Metal2 bus under the rfin plate, fed from the decap on TopMetal1, because
+# with the line's resistance in series the decap no longer holds the gate at rf
+rect("Metal2", ens_x, RFIN_LOW, series_right, BAND - 0.1)
+for x in [series_x + 1.0 + 1.02 * j for j in range(int((series_right - series_x - 1.5) / 1.02) + 1)]:
     via12(x, BAND - 0.33, rows=1)
+rect("TopMetal1", ens_x, RFIN_LOW, ens_x + 1.64, 16.82)
+stack("Metal2", "TopMetal1", ens_x, RFIN_LOW, ens_x + 1.64, RFIN_LOW + 6.0)
 
 # gate drivers
 n_low = UPPER + 0.6
@@ -388,9 +432,8 @@ rect("Metal2", ens_x, BAND - 0.7, ens_x + 0.6, p_low + 2.35)
 place("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1"}, ens_x + 0.3, 16.0)
 rect("TopMetal1", series_gate_cap[2] - 3.0, 15.18, ens_x + 1.12, 16.82)
 
-# decap's lower plate to the ring
-stack("Metal1", "Metal5", ring_left + 0.1, 0.1, ring_left + 0.7, 0.7)
-rect("Metal5", series_gate_cap[2] - 1.0, 0.1, ring_left + 0.7, 0.7)
+# decap's lower plate to the vss plate
+rect("Metal5", series_gate_cap[2] - 1.0, LINES[0][0] + 0.2, ring_left + 0.7, LINES[0][0] + 0.8)
 
 # tg feed and decap
 tg_x = ring_right + 0.6
@@ -409,7 +452,7 @@ for x in [track_x + 1.0 + 2.55 * j for j in range(int((track_right - track_x - 1
 track_gate_cap = capacitor(tg_x + 1.6, 0.0, TRACK_GATE_CAP, TRACK_GATE_CAP)
 place("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1"}, tg_x + 0.3, 16.0)
 rect("TopMetal1", tg_x - 0.52, 15.18, track_gate_cap[0] + 3.0, 16.82)
-stack("Metal4", "Metal5", ring_right - 0.7, 10.0, ring_right - 0.1, 11.0)
+stack("Metal1", "Metal5", ring_right - 0.7, 10.0, ring_right - 0.1, 11.0)
 rect("Metal5", ring_right - 0.7, 10.0, track_gate_cap[0] + 1.0, 11.0)
 
 layout.write(output)
