@@ -180,27 +180,39 @@ TRACKS = {net: (14.0 + i, 14.5 + i) for i, net in
           enumerate(["dsense", "sense", "ndet", "pdet", "pcasc", "pgate", "ngate", "ibias_lna"])}
 STACK_BAND = (25.0, 25.8)
 
-# main pair under its cascodes, 1:4 in a common-centroid row with dummies
+# main pair under its cascodes, 1:4 in a common-centroid row. each unit's two fingers sit between
+# two dummy fingers on one active at the fingers' pitch, so that no finger is an edge finger, and
+# the dummies are tied to the unit's source: below through a gate pad under the gate line, above
+# onto the plate
 pair_low, pair_high, pair_finger, pair_length = 3.4, 8.1, 3.0, 0.13
-pair_unit = 0.30 + 2 * pitch(pair_length)
-pair_columns = [7.0 + (pair_unit + 0.6) * j for j in range(7)]
-pair_roles = ["dummy", "xm2", "xm2", "xm1", "xm2", "xm2", "dummy"]
-pair_main = [x for x, role in zip(pair_columns, pair_roles) if role != "dummy"]
+pair_unit = 0.30 + 4 * pitch(pair_length)
+pair_columns = [6.7 + (pair_unit + 0.35) * j for j in range(5)]
+pair_roles = ["xm2", "xm2", "xm1", "xm2", "xm2"]
+pair_main = list(pair_columns)
 
 for x, role in zip(pair_columns, pair_roles):
-    if role == "dummy":
-        dummy_column("nmos", x, pair_low, pair_high, pair_finger, 2, pair_length)
-    else:
-        device("nmos", x, pair_low, pair_finger, 2, pair_length)
-        device("nmos", x, pair_high, pair_finger, 2, pair_length)
-        plate(x, pair_unit, pair_low, pair_high, pair_finger, pair_length, [1], [0, 2])
+    device("nmos", x, pair_low, pair_finger, 4, pair_length)
+    device("nmos", x, pair_high, pair_finger, 4, pair_length)
+    plate(x, pair_unit, pair_low, pair_high, pair_finger, pair_length, [2], [0, 1, 3, 4])
 
-        # cascode drains up to ngate (xm11) and pgate (xm12)
-        via12(strip_x(x, 1, pair_length), pair_high + 2.3)
-        drop("ngate" if role == "xm1" else "pgate", strip_x(x, 1, pair_length), pair_high + 2.65, 0.2)
+    # dummy gates
+    for k in (0, 3):
+        gate_bar([x + pitch(pair_length) * k], pair_high, 1, pair_length, pair_finger, top=False)
+        rect("Metal1", strip_x(x, k, pair_length) - 0.08, pair_high - 0.47, strip_x(x, k + 1, pair_length) + 0.08,
+             pair_high - 0.19)
+        centre = x + 0.34 + pair_length / 2 + pitch(pair_length) * k
+        rect("GatPoly", centre - pair_length / 2, pair_low - 0.75, centre + pair_length / 2, pair_low - 0.1)
+        rect("GatPoly", centre - 0.15, pair_low - 1.0, centre + 0.15, pair_low - 0.7)
+        rect("Cont", centre - 0.08, pair_low - 0.93, centre + 0.08, pair_low - 0.77)
+        rect("Metal1", centre - 0.18, pair_low - 0.99, centre + 0.18, pair_low - 0.71)
+        via12(centre, pair_low - 0.85, rows=1)
 
-    # sources of the pair down to the ring (xm1, dummies) or to r1's track (xm2)
-    for k in (0, 2):
+    # cascode drains up to ngate (xm11) and pgate (xm12)
+    via12(strip_x(x, 2, pair_length), pair_high + 2.3)
+    drop("ngate" if role == "xm1" else "pgate", strip_x(x, 2, pair_length), pair_high + 2.65, 0.2)
+
+    # sources of the pair down to the ring (xm1) or to r1's track (xm2)
+    for k in (0, 1, 3, 4):
         via12(strip_x(x, k, pair_length), pair_low + 0.8)
     if role == "xm2":
         rect("Metal2", x + 0.05, source_track[0], x + pair_unit - 0.05, pair_low + 1.15)
@@ -216,8 +228,9 @@ for x, role in zip(pair_columns, pair_roles):
     if role == "xm2":
         via12(x + pair_unit / 2, sum(right_bus) / 2, rows=1, columns=2)
 
-ngate_line = gate_bar(pair_main, pair_low, 2, pair_length, pair_finger, top=False)
-ncasc_line = gate_bar(pair_main, pair_high, 2, pair_length, pair_finger, top=True)
+# gate bars unit by unit, clear of the dummy fingers, joined on Metal1
+ngate_line = [gate_bar([x + pitch(pair_length)], pair_low, 2, pair_length, pair_finger, top=False) for x in pair_main][0]
+ncasc_line = [gate_bar([x + pitch(pair_length)], pair_high, 2, pair_length, pair_finger, top=True) for x in pair_main][0]
 rect("Metal1", 5.8, ngate_line[0], pair_main[-1] + 1.0, ngate_line[1])
 rect("Metal1", 5.8, ngate_line[0] - 0.13, 6.2, ngate_line[1] + 0.13)
 stack("Metal1", "Metal2", 5.8, ngate_line[0] - 0.13, 6.2, ngate_line[1] + 0.13)

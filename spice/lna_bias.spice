@@ -11,10 +11,12 @@ xmk1 nclamp nclamp vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6
 * the pair runs at m1's density of 15.7 ua/um, so the gm that the loop holds to 1/r is m1's gm
 * per finger. both halves are cascoded from ncasc, because at l = 0.13 um a 0.2 v difference in
 * vds moves the current by about 15%, which would let the supply set k instead of the widths
-xm1 nleft ngate vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 94 ua, two of m1's fingers like the replica
-xm11 ngate ncasc nleft vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; same density as xm1
-xm2 nright ngate nsrc vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; k = 4
-xm12 pgate ncasc nright vss sg13_lv_nmos w=24u l=0.13u ng=8 as=5.46p ad=4.56p ps=33.64u pd=27.04u ; same density as xm2, so xm2's vds equals xm1's
+* each pair of fingers is drawn between two dummy fingers tied to its source, which lvs drops as
+* shorted, so as and ps count the dummies' strips
+xm1 nleft ngate vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=4.32p ad=1.14p ps=26.88u pd=6.76u ; 94 ua, two of m1's fingers like the replica
+xm11 ngate ncasc nleft vss sg13_lv_nmos w=6u l=0.13u ng=2 as=4.32p ad=1.14p ps=26.88u pd=6.76u ; same density as xm1
+xm2 nright ngate nsrc vss sg13_lv_nmos w=24u l=0.13u ng=8 as=17.28p ad=4.56p ps=107.52u pd=27.04u ; k = 4
+xm12 pgate ncasc nright vss sg13_lv_nmos w=24u l=0.13u ng=8 as=17.28p ad=4.56p ps=107.52u pd=27.04u ; same density as xm2, so xm2's vds equals xm1's
 
 * r1 is three short bars in series, because the bars' head resistance spreads less over process
 * than the body (8% against 10%), which keeps m1's gm within 10% of typical
