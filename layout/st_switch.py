@@ -192,7 +192,8 @@ DIVIDER_LINES += [(DIVIDER_Y[r] + 2.13, DIVIDER_Y[r + 1] - 0.13) for r in range(
 DIVIDER_LINES += [(DIVIDER_Y[3] + 2.13, DIVIDER_Y[3] + 3.13)]
 
 TOP = TONE_BUS[1] + 0.6
-RFIN_LOW = -6.0
+RFIN_LOW = 0.1
+ENS_BUS = (-6.0, -0.5)
 UPPER = TOP + 0.78
 
 series_gate_cap = capacitor(0.0, 0.0, SERIES_GATE_CAP, SERIES_GATE_CAP)
@@ -352,12 +353,10 @@ gate_ring(series_x, SERIES_FINGERS)
 bars(series_x, SERIES_FINGERS, upper=0)
 stack("Metal2", "Metal3", series_x + 0.05, BAND + 0.3, series_right - 0.05, BAND + 1.7)
 
-# rfin on plates up to TopMetal2, out past the ring's lower edge, pin at the centre, because its
-# wiring adds to the switch's on resistance into the lna input
-for metal in METALS[2:]:
-    rect(metal, series_x + 0.05, RFIN_LOW, series_right - 0.05, BAND + 1.7)
-tiles("Metal3", "TopMetal2", series_x + 0.05, RFIN_LOW, series_right - 0.05, BAND + 1.7)
-label("rfin", "TopMetal2", (series_x + series_right) / 2, (RFIN_LOW + BAND + 1.7) / 2)
+# rfin on Metal3 alone, pin at the centre, because plates up to TopMetal2 added 0.04 pf to the lna
+# input (0.04 db of noise figure) to save 0.1 ohm
+rect("Metal3", series_x + 0.05, RFIN_LOW, series_right - 0.05, BAND + 1.7)
+label("rfin", "Metal3", (series_x + series_right) / 2, (RFIN_LOW + BAND + 1.7) / 2)
 
 # tracking switch and tone plate
 device("nmos", track_x, BAND, FINGER, TRACK_FINGERS)
@@ -371,13 +370,18 @@ stack("Metal2", "Metal4", track_x + 0.05, BAND + 0.3, track_right - 0.05, BAND +
 rect("Metal2", enb_x, BAND + 3.95, shunt_right - 0.3, BAND + 4.55)
 for x in [shunt_x + 1.0 + 2.55 * j for j in range(int((shunt_right - shunt_x - 1.5) / 2.55) + 1)]:
     via12(x, BAND + 4.33, rows=1)
-# the series gate on a wide Metal2 bus under the rfin plate, fed from the decap on TopMetal1, because
-# with the line's resistance in series the decap no longer holds the gate at rf
-rect("Metal2", ens_x, RFIN_LOW, series_right, BAND - 0.1)
+# the series gate line fed every 5 um from a bus below the ring, and the bus from the decap on
+# TopMetal1, because with the line's resistance in series the decap no longer holds the gate at
+# rf. only the line and its teeth lie under the rfin plate, which keeps their coupling to rfin low
+rect("Metal2", ens_x, BAND - 0.7, series_right, BAND - 0.1)
 for x in [series_x + 1.0 + 1.02 * j for j in range(int((series_right - series_x - 1.5) / 1.02) + 1)]:
     via12(x, BAND - 0.33, rows=1)
-rect("TopMetal1", ens_x, RFIN_LOW, ens_x + 1.64, 16.82)
-stack("Metal2", "TopMetal1", ens_x, RFIN_LOW, ens_x + 1.64, RFIN_LOW + 6.0)
+for x in [series_x + 0.5 + 5.0 * j for j in range(int((series_right - series_x - 1.0) / 5.0) + 1)]:
+    rect("Metal2", x, ENS_BUS[1] - 0.3, x + 0.6, BAND - 0.1)
+rect("Metal2", ens_x, ENS_BUS[0], series_right, ENS_BUS[1])
+rect("TopMetal1", ens_x, ENS_BUS[0], series_right, RFIN_LOW - 1.64)
+rect("TopMetal1", ens_x, ENS_BUS[0], ens_x + 1.64, 16.82)
+stack("Metal2", "TopMetal1", ens_x, ENS_BUS[0], series_right, RFIN_LOW - 2.0)
 
 # gate drivers
 n_low = UPPER + 0.6
