@@ -181,9 +181,9 @@ TRACKS = {net: (14.0 + i, 14.5 + i) for i, net in
 STACK_BAND = (25.0, 25.8)
 
 # main pair under its cascodes, 1:4 in a common-centroid row. each unit's two fingers sit between
-# two dummy fingers on one active at the fingers' pitch, so that no finger is an edge finger, and
-# the dummies are tied to the unit's source: below through a gate pad under the gate line, above
-# onto the plate
+# two dummy fingers on one active at the fingers' pitch, so that no finger is an edge finger. the
+# dummies are tied to the unit's source, the lower ones through a gate pad under the gate line and
+# the cascode's onto the plate
 pair_low, pair_high, pair_finger, pair_length = 3.4, 8.1, 3.0, 0.13
 pair_unit = 0.30 + 4 * pitch(pair_length)
 pair_columns = [6.7 + (pair_unit + 0.35) * j for j in range(5)]

@@ -174,7 +174,7 @@ MIDDLE = BAND + 4.75
 
 # three rows of attenuator units between lines att, vss, att, vss and tone from the bottom, so that
 # every series unit's att head faces shunt heads across one line and the lowest att line sits on
-# the series switch; the heights buy via cuts on the vss lines and width on the att lines
+# the series switch. the line heights buy via cuts for vss and width for att
 COLUMNS = 38
 HEIGHTS = (2.0, 6.0, 4.0, 3.0)
 BUS = 6.0
