@@ -251,7 +251,8 @@ for k in range(COLUMNS - 1):
 
 # vss line cut into one island per column, each up to the Metal4 plate
 for k in range(COLUMNS):
-    stack("Metal1", "Metal4", *span(k, k)[:1], LINES[1][0], span(k, k)[1], LINES[1][1])
+    x1, x2 = span(k, k)
+    stack("Metal1", "Metal4", x1, LINES[1][0], x2, LINES[1][1])
 
 # top line: vss islands up to the plate, tone islands up into the tone bus
 for net, k1, k2 in segments(top_nets):
@@ -263,8 +264,9 @@ for net, k1, k2 in segments(top_nets):
 
 # end columns are dummies with both heads on vss
 for k in (-1, COLUMNS):
+    x1, x2 = span(k, k)
     for y1, y2 in LINES:
-        stack("Metal1", "Metal4", *span(k, k)[:1], y1, span(k, k)[1], y2)
+        stack("Metal1", "Metal4", x1, y1, x2, y2)
 
 # att down to the series and shunt switches over the guard strip
 stack("Metal2", "Metal3", shunt_x + 0.05, BAND + 2.3, series_right - 0.05, BAND + 3.7)
