@@ -17,7 +17,7 @@ xcg gate vss cap_cmim w=36.8u l=36.8u ; 2 pf, keeps the drain step's miller kick
 
 * input switch, on while sense is high
 * the lna-side detector's cubic current returns into rfout and held the lna's iip3 at -14.4 dbm,
-* so it is cut off from rfout outside the test. Both sides of the switch sit at vdd through the
+* so it is cut off from rfout outside the test. both sides of the switch sit at vdd through the
 * dc block and their own resistors, because the reference input has no dc level near vdd
 xcdc in sw_in cap_cmim w=52u l=52u ; 4 pf dc block, -j16 ohm, 5% of the drive lost against 0.2 pf
 xrsw_in vdd sw_in vss rppd w=0.5u l=95u b=0 ; 50 kohm, no dc current
@@ -28,6 +28,17 @@ xmsn_n sw_gate sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps
 * the decap holds the switch gate at rf, because through the driver's output resistance a gate
 * that followed the channel made a lossy shunt that read the two detectors differently
 xcsw sw_gate vss cap_cmim w=26u l=26u ; 1 pf, 65 ohm at 2.44 ghz
+
+* stand-in load, on while the detector is cut off
+* the detector's input holds 0.1 pf and 3 to 4 kohm that retune the tank. without a stand-in
+* the gain moved by -0.8 to +0.7 db between receive and test over the corners, and with it by
+* -0.06 to +0.09 db
+xmld ld_in ld_gate sw_in vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; as xmsw
+xrld vdd ld_in vss rppd w=0.5u l=95u b=0 ; 50 kohm, no dc current
+xcld ld_in vss cap_cmim w=6.7u l=6.7u ; 69 ff, the detector input's susceptance behind its switch
+xmln_p ld_gate sw_gate vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gate driver
+xmln_n ld_gate sw_gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate driver
+xcldg ld_gate vss cap_cmim w=26u l=26u ; 1 pf, as xcsw
 
 * detector, input coupled to the source
 xcin sw_out src cap_cmim w=11.5u l=11.5u ; 0.2 pf, the coupling that sets the detector's drive
@@ -51,4 +62,6 @@ xw3 rect vss cparasitic c=10f
 xw4 out vss cparasitic c=5f
 xw5 sw_out vss cparasitic c=5f
 xw6 sw_gate vss cparasitic c=5f
+xw7 ld_in vss cparasitic c=5f
+xw8 ld_gate vss cparasitic c=5f
 .ends st_detector
