@@ -578,11 +578,17 @@ part in it, working by hand from the netlists with single-device runs of the kit
    * - D2
      - With the detector on rfout only during the test, the test sees a gain different
        from the one in use, by 0.35 to 0.53 dB with the switch gate driven through an
-       inverter's output resistance.
+       inverter's output resistance. Built so, with the gate decap, the AC gain at
+       2.44 GHz moved by -0.8 dB (ss) to +0.7 dB (ff) from receive to test, because the
+       detector's input (about 0.1 pF and 3 to 4 kohm) retunes the tank, and the
+       threshold moved from 16.14 to 16.31 dB at ss_cold and from 15.44 to 15.30 dB at
+       ff_hot with the port open.
      - moderate
-     - The gain of the shunt search stays the gain in use (st_en low). The switch gate
-       carries a 1 pF decap, and the threshold is read again at five corners.
-     - ``make threshold`` at five corners.
+     - The gain of the shunt search stays the gain in use (st_en low). Each detector
+       carries a stand-in load (a switch like its own into 69 fF) that is on while the
+       detector is cut off, so the tank sees about the same load in both modes.
+     - The project's row test_gain_shift, within 0.15 dB at five corners, and
+       ``make threshold``.
    * - D3
      - A 10 um switch (150 to 280 ohm on) would cost about 15% of detector slope.
      - moderate
@@ -595,3 +601,35 @@ part in it, working by hand from the netlists with single-device runs of the kit
      - Each detector carries its own inverter and gate decap, so both gates are driven
        alike. The reference detector's sense input is tied to vdd.
      - ``make threshold`` at five corners.
+
+The stand-in load was read by a second reviewer before it was kept, working by hand with a
+single-device run of the kit's PMOS. It found the stand-in's own distortion (intercept near
++0.4 dBm at ss_hot), noise (about 0.013 dB of noise figure), switching charge (about 5 uV at
+the detector source at the verdict strobe), mismatch and crossed-corner spread small, and two
+minor points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D5
+     - The admittances first quoted for the stand-in belonged to a 73.5 fF version.
+       With 69 fF, the stand-in shows G 147 to 351 uS and C 124 to 135 fF and the
+       connected detector G 229 to 358 uS and C 123 to 129 fF. The largest difference,
+       +82 uS at ff_cold, is about -0.11 dB.
+     - minor
+     - The figures of the present netlist are the ones given here and in the datasheet.
+     - Row test_gain_shift.
+   * - D6
+     - The match between receive and test gain lived only in a design bench, so an
+       extracted detector with 10 fF more behind its switch than behind the stand-in
+       (about 0.09 dB at the bcs corners) would go unseen.
+     - minor
+     - The project's row test_gain_shift (bench test_gain, within 0.15 dB at five
+       corners), which runs on whatever view of the detector the configuration holds.
+     - Row test_gain_shift.
