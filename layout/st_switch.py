@@ -1,7 +1,7 @@
 import pya
 
 # unit counts, fingers and decap sides as in the netlist
-UNITS = {"xrser": 16, "xrsh": 98, "xrd1": 8, "xrd2": 6, "xrd3": 6, "xrd4": 6}
+UNITS = {"xrser": 16, "xrsh": 98, "xrd1": 10, "xrd2": 6, "xrd3": 6, "xrd4": 6}
 SERIES_FINGERS = 200
 SHUNT_FINGERS = 50
 TRACK_FINGERS = 30
@@ -185,7 +185,7 @@ assert all(abs(y2 - y1 - h) < 1e-6 for (y1, y2), h in zip(LINES, HEIGHTS))
 TONE_BUS = (LINES[3][1] + 0.6, LINES[3][1] + 0.6 + BUS)
 
 # the divider in four rows of its own at the right, dt at the bottom over the tracking switch
-DIVIDER_COLUMNS = 8
+DIVIDER_COLUMNS = 10
 DIVIDER_Y = [10.0 + 3.76 * r for r in range(4)]
 DIVIDER_LINES = [(DIVIDER_Y[0] - 2.13, DIVIDER_Y[0] - 0.13)]
 DIVIDER_LINES += [(DIVIDER_Y[r] + 2.13, DIVIDER_Y[r + 1] - 0.13) for r in range(3)]

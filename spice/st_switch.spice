@@ -28,7 +28,7 @@ xmsh att enb vss vss sg13_lv_nmos w=200u l=0.13u ng=50 as=39.2p ad=38p ps=228u p
 xmtrack tone tg dt vss sg13_lv_nmos w=120u l=0.13u ng=30 as=24p ad=22.8p ps=140u pd=131.4u ; 5.3 ohm at tt, ron of xmser times 6.7
 xrtg vdd tg vss rppd w=0.5u l=38u b=0 ; 20 kohm, no dc current, so the gate sits at vdd like the series gate
 xctg tg vss cap_cmim w=26u l=26u ; 1 pf, 65 ohm at 2.44 ghz against the gate's 0.2 pf
-xrd1 dt ref vss rppd w=2u l=2u b=0 m=8 ; trim segment, 37 ohm, centres the threshold on 16.0 db
+xrd1 dt ref vss rppd w=2u l=2u b=0 m=10 ; trim segment, 29 ohm, centres the threshold between the 17.5 db row at ss_cold and the 14.5 db row at ff_hot with the port open
 xrd2 ref d2 vss rppd w=2u l=2u b=0 m=6 ; bottom segment
 xrd3 d2 d3 vss rppd w=2u l=2u b=0 m=6 ; bottom segment
 xrd4 d3 vss vss rppd w=2u l=2u b=0 m=6 ; bottom segment
