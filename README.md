@@ -28,10 +28,15 @@ For self-test, the sequencer switches a 2.44 GHz tone from the synthesizer into
 rfin through a stiff rppd attenuator (a 3.0 ohm shunt leg and a series switch of
 0.6 to 1.1 ohm). Two identical squaring detectors compare the LNA output with the
 same tone through an rppd divider, and a StrongARM comparator decides which is
-larger. The threshold follows the ratio of divider to attenuator and is nominally
-16.0 dB of gain. Each detector takes its input through 0.2 pF, because the
-detector's own cubic current returns into rfout and with 0.4 pF held the LNA's IIP3
-under the specification's -14 dBm. The test is specified with the antenna port terminated in 50 ohm
+larger. The threshold follows the ratio of divider to attenuator. Each detector
+takes its input through a 4 pF DC block, a PMOS switch and 0.2 pF. The LNA-side
+detector's switch is on only while st_en is high, because the detector's own cubic
+current returns into rfout, and left connected it held the transistors' IIP3 at
+-14.4 dBm at tt, under the specification's -14 dBm. While it is cut off, a stand-in
+load of the same switch into 69 fF takes its place on the tank, so the gain during
+the test stays within 0.15 dB of the gain in use (row test_gain_shift). The
+reference detector's switch is always on and its stand-in always off, so both
+detectors remain alike. The test is specified with the antenna port terminated in 50 ohm
 and a tester clock from 25 to 100 MHz. An open antenna port lowers the threshold,
 and the project's row selftest_open_port_14p5 holds that a part of 14.5 dB still
 fails with the port open at ff_hot, where the threshold is lowest.
