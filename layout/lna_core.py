@@ -56,7 +56,9 @@ def stack(bottom, top, x1, y1, x2, y2):
             break
         for key in [key for key in params if key.endswith("_columns" if box.width() > x2 - x1 else "_rows")]:
             params[key] = max(1, params[key] - 1)
-    core.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+    # the cuts sit on the kit's 5 nm grid only if the stack's centre is on a 10 nm one
+    centre_x, centre_y = round((x1 + x2) / 0.02) * 0.01, round((y1 + y2) / 0.02) * 0.01
+    core.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(centre_x, centre_y)))
 
 
 def via12(x, y, rows=2):
@@ -68,23 +70,32 @@ def capacitor(x, y, width, length):
     return x, y, x + width + 1.2, y + length + 1.2
 
 
-def fingers(x, y, number, straps=True, bottom_bar=True):
+def poly_bar(first, last, bar):
+    rect("GatPoly", first - 0.15, bar, last + 0.15, bar + 0.30)
+    for j in range(round((last - first) / PITCH) + 1):
+        rect("Cont", first + PITCH * j - 0.08, bar + 0.07, first + PITCH * j + 0.08, bar + 0.23)
+
+
+def fingers(x, y, number, straps=True, bottom_bar=True, source_metal="Metal3", source_rows=2):
     width = 0.30 + PITCH * number
     place("nmos", {"w": f"{FINGER * number:g}u", "l": "0.13u", "ng": number}, x, y)
 
     # the PCell leaves its gates bare, so poly bars and their contacts are drawn here
     first, last = x + 0.405, x + 0.405 + PITCH * (number - 1)
-    for bar in (y + 3.18, y - 0.48) if bottom_bar else (y + 3.18,):
-        rect("GatPoly", first - 0.15, bar, last + 0.15, bar + 0.30)
-        for j in range(number):
-            rect("Cont", first + PITCH * j - 0.08, bar + 0.07, first + PITCH * j + 0.08, bar + 0.23)
+    poly_bar(first, last, y + 3.18)
+    if bottom_bar:
+        poly_bar(first, last, y - 0.48)
 
     # sources on the even strips, drains on the odd ones, each side on its own Metal2 bar
     if straps:
+        source_low, source_high = (0.25, 1.15) if source_rows == 2 else (0.10, 1.35)
         for k in range(number + 1):
-            via12(x + 0.15 + PITCH * k, y + (0.70 if k % 2 == 0 else 2.30))
+            if k % 2 == 0:
+                via12(x + 0.15 + PITCH * k, y + (source_low + source_high) / 2, rows=source_rows)
+            else:
+                via12(x + 0.15 + PITCH * k, y + 2.30)
         drain_end = x + width - 0.05 - (PITCH if number % 2 == 0 else 0)
-        stack("Metal2", "Metal3", x + 0.05, y + 0.25, x + width - 0.05, y + 1.15)
+        stack("Metal2", source_metal, x + 0.05, y + source_low, x + width - 0.05, y + source_high)
         stack("Metal2", "Metal3", x + 0.56, y + 1.85, drain_end, y + 2.75)
     return x + width
 
@@ -123,52 +134,81 @@ m1_left = 86.0
 m1_parts = 3
 m1_fingers = 46
 m2_fingers = 65
+gap = 1.2
 
-x = m1_left
-for _ in range(m1_parts):
-    x = fingers(x, row1, m1_fingers) + 0.8
-m1_right = x - 0.8
-gate_ring(m1_left, m1_right, row1)
+# three sections of the input device, each source strip on three Via1 cuts
+sections = [round(m1_left + (0.30 + PITCH * m1_fingers + gap) * n, 2) for n in range(m1_parts)]
+for x in sections:
+    fingers(x, row1, m1_fingers, source_metal="Metal5", source_rows=3)
+m1_right = sections[-1] + 0.30 + PITCH * m1_fingers
+last_gate = m1_right - 0.405
+
+# the replica shares the last section's active at m1's pitch, between dummy gates tied to vss
+run = sections[-1] + PITCH * m1_fingers
+place("nmos", {"w": "3u", "l": "0.13u", "ng": 1}, run, row1)
+replica_left = run + PITCH
+place("nmos", {"w": "6u", "l": "0.13u", "ng": 2}, replica_left, row1)
+place("nmos", {"w": "3u", "l": "0.13u", "ng": 1}, replica_left + 2 * PITCH, row1)
+run_right = replica_left + 3 * PITCH + 0.30
+replica_right = replica_left + 0.30 + 2 * PITCH
+poly_bar(replica_left + 0.405, replica_left + 0.405 + PITCH, row1 + 3.18)
+
+# gate rails in Metal1 to Metal3, the lower one wide and fed from top metal along its length
+rail_left = m1_left - 0.53
+rail_right = last_gate + 0.13
+stack("Metal1", "Metal3", rail_left, row1 + 3.19, rail_right, row1 + 3.59)
+stack("Metal1", "Metal5", rail_left, row1 - 2.0, rail_right, row1 - 0.19)
+stack("Metal5", "TopMetal1", rail_left, row1 - 2.0, rail_right, row1 - 0.36)
+rect("Metal1", rail_left, row1 - 2.0, m1_left - 0.25, row1 + 3.59)
+for x in sections[1:]:
+    rect("Metal1", x - gap + 0.45, row1 - 0.19, x - gap + 0.75, row1 + 3.19)
+
+# dummy gates, contacted below the active onto the replica's source strips
+for gate, left, right in ((run + 0.405, run + 0.405 - 0.13, run + 0.405 + 0.335),
+                          (run + 0.405 + 3 * PITCH, run + 0.405 + 3 * PITCH - 0.335, run + 0.405 + 3 * PITCH + 0.335)):
+    rect("GatPoly", gate - 0.065, row1 - 0.76, gate + 0.065, row1)
+    rect("GatPoly", gate - 0.15, row1 - 0.76, gate + 0.15, row1 - 0.46)
+    rect("Cont", gate - 0.08, row1 - 0.69, gate + 0.08, row1 - 0.53)
+    rect("Metal1", left, row1 - 0.74, right, row1 - 0.48)
+for k in (1, 3, 4):
+    strip(run, k, ring_bottom + 0.3, row1)
 
 m2_left = round((m1_left + m1_right) / 2 - (0.30 + PITCH * m2_fingers) / 2, 2)
-m2_right = fingers(m2_left, row2, m2_fingers)
+m2_right = fingers(m2_left, row2, m2_fingers, source_metal="Metal4")
 gate_ring(m2_left, m2_right, row2)
 
-# source, mid and drain plates on Metal3
-rect("Metal3", m1_left - 0.1, ring_bottom + 1.5, m1_right + 0.1, row1 + 1.15)
-rect("Metal3", m1_left - 0.1, row1 + 1.85, m1_right + 0.1, row2 + 1.15)
+# mid and drain plates; the source plate is Metal5 with a top metal strap and its pin at the centre
+rect("Metal4", m1_left - 0.1, row1 + 1.85, m1_right + 0.1, row2 + 1.15)
+for x in sections:
+    stack("Metal3", "Metal4", x + 0.56, row1 + 1.85, x + 0.30 + PITCH * m1_fingers - 0.56, row1 + 2.75)
 rect("Metal3", m2_left - 0.1, row2 + 1.85, m2_right + 0.1, row2 + 7.1)
-label("src", "Metal3", m1_left + 10.0, ring_bottom + 3.0)
+rect("Metal5", m1_left - 0.1, row1 + 0.10, m1_right + 0.1, row2 + 1.15)
+stack("Metal5", "TopMetal1", m1_left, row1 + 1.3, m1_right, row2 + 1.15)
+label("src", "TopMetal1", round((m1_left + m1_right) / 2, 2), row1 + 3.2)
 label("out", "Metal3", m2_left + 10.0, row2 + 5.0)
 
-# room for the replica and its dummies at the end of the input row
-replica_fingers = 2
+# room for the replica's cascode above the replica
 replica_cascode_fingers = 1
-dummy_left = m1_right + 1.4
-replica_left = dummy_left + 0.30 + 2 * PITCH + 1.4
-replica_right = replica_left + 0.30 + PITCH * replica_fingers
 cascode_left = replica_left + PITCH
 cascode_right = cascode_left + 0.30 + PITCH * replica_cascode_fingers
-outer_left = replica_right + 1.4
-ring_right = outer_left + 0.30 + 2 * PITCH + 2.2
+ring_right = run_right + 2.2
 ring_top = row2 + 6.1
 guard_ring(81.0, ring_bottom, ring_right, ring_top)
 label("vss", "Metal1", 81.4, ring_bottom + 5.0)
 
-# gate feed from the dc block, and the gate-source pad capacitor
-rect("Metal1", m1_left - 3.0, row1 - 0.47, m1_left - 0.25, row1 + 3.47)
-stack("Metal1", "Metal5", m1_left - 2.9, row1 - 0.4, m1_left - 0.5, row1 + 3.4)
-rect("Metal5", 63.0, row1 - 0.5, m1_left - 0.5, row1 + 3.5)
+# gate bus from the dc block under the input row, and the gate-source pad capacitor
+bus_bottom = ring_bottom - 2.0
 dc_block = capacitor(0.0, 0.0, 63.0, 63.0)
 label("gate_in", "TopMetal1", 31.5, 31.5)
+rect("Metal5", 63.0, bus_bottom, 70.0, row1 - 0.36)
+stack("Metal5", "TopMetal1", 66.8, bus_bottom, 70.0, row1 - 0.36)
+stack("TopMetal1", "TopMetal2", 66.8, bus_bottom, rail_right, row1 - 0.36)
 
 pad = capacitor(66.0, ring_top + 6.0, 14.0, 14.0)
-rect("Metal5", 70.0, ring_top + 1.0, 78.0, pad[1])
-stack("Metal3", "Metal5", 70.0, ring_top + 1.0, 78.0, ring_top + 5.5)
-rect("Metal3", 70.0, ring_bottom + 1.5, 78.0, ring_top + 5.5)
-rect("Metal3", 70.0, ring_bottom + 1.5, m1_left, ring_bottom + 4.0)
-rect("TopMetal1", 66.8, row1 - 0.3, 69.8, pad[1] + 2.0)
-stack("Metal5", "TopMetal1", 66.8, row1 - 0.3, 69.8, row1 + 3.3)
+rect("Metal5", 70.0, row1 + 0.1, 78.0, pad[1])
+stack("Metal3", "Metal5", 70.0, row1 + 0.1, 84.5, row2 + 1.15)
+rect("Metal5", 84.0, row1 + 0.1, m1_left, row2 + 1.15)
+rect("TopMetal1", 66.8, bus_bottom, 69.8, pad[1] + 2.0)
 
 # cascode gate: decoupling capacitor and feed resistor
 casc_left = m2_left - 3.2
@@ -222,10 +262,9 @@ rect("Metal1", strap[0], ring_top - 0.6, strap[1], 66.0)
 rect("Metal5", strap[0], casc_cap[1] + 18.0, casc_cap[0], casc_cap[1] + 28.0)
 stack("Metal1", "Metal5", strap[0] + 0.1, casc_cap[1] + 18.1, strap[1] - 0.1, casc_cap[1] + 27.9)
 
-# bias feed: gate line from the input row's far end to the 20 kohm resistor
-gate_line = m1_right + 0.39
-via12(gate_line, row1 + 1.5)
-rect("Metal2", gate_line - 0.1, 0.5, gate_line + 0.1, row1 + 1.85)
+# bias feed: gate line from the lower rail's far end to the 20 kohm resistor
+gate_line = last_gate - 0.8
+rect("Metal2", gate_line - 0.1, 0.5, gate_line + 0.1, row1 - 1.9)
 feed_x = ring_right + 1.8
 rect("Metal2", gate_line - 0.1, 0.5, feed_x + 0.45, 0.9)
 rect("Metal2", feed_x + 0.05, 0.5, feed_x + 0.45, 1.9)
@@ -244,9 +283,8 @@ rect("Metal5", ring_right - 0.6, row1 - 0.9, bias_cap[0], row2 + 2.9)
 
 # decoupling bank over substrate taps, with its damping resistor under it
 bank_bottom = dc_block[3] + 1.8
-bank_right = bias_cap[2]
-width = round((bank_right - 2.4 - 1.2) / 2 + 0.6, 2)
-length = round(4800.0 / width, 2)
+width, length = 103.65, 46.31
+bank_right = 2 * width + 2.4
 bank = [capacitor(x, y, width, length) for y in (bank_bottom, bank_bottom + length + 1.2)
         for x in (0.0, width + 1.2)]
 rect("TopMetal1", width - 1.0, bank_bottom + 0.6, width + 3.4, bank[-1][3] - 0.6)
@@ -267,20 +305,10 @@ place("rppd", {"w": "50u", "l": "1u", "b": "0"}, damping_x, taps[0] + 1.8)
 rect("Metal1", damping_x, taps[0] + 0.14, damping_x + 50.0, taps[0] + 1.67)
 stack("Metal1", "Metal5", damping_x + 0.05, taps[0] + 2.93, damping_x + 49.95, taps[0] + 3.23)
 
-# dummies either side of the replica, every terminal on the ring
-for left in (dummy_left, outer_left):
-    right = fingers(left, row1, 2, straps=False, bottom_bar=False)
-    rect("Metal1", left - 0.53, row1 + 3.19, right + 0.53, row1 + 3.47)
-    rect("Metal1", left - 0.53, ring_bottom + 0.3, left - 0.25, row1 + 3.47)
-    rect("Metal1", right + 0.25, ring_bottom + 0.3, right + 0.53, row1 + 3.47)
-    for k in range(3):
-        strip(left, k, ring_bottom + 0.3, row1 + 3.47)
-
-# replica with its sources on the ring, and its cascode above it in the cascode row
-fingers(replica_left, row1, replica_fingers, straps=False, bottom_bar=False)
-gate_ring(replica_left, replica_right, row1, bottom=False)
-for k in range(0, replica_fingers + 1, 2):
-    strip(replica_left, k, ring_bottom + 0.3, row1)
+# replica's gate, and its cascode above it in the cascode row
+ibias_x = replica_right + 0.96
+rect("Metal1", replica_left + 0.275, row1 + 3.19, ibias_x + 0.105, row1 + 3.47)
+via12(ibias_x, row1 + 3.33, rows=1)
 
 # the cascode's source strip sits over the replica's drain strip
 fingers(cascode_left, row2, replica_cascode_fingers, straps=False, bottom_bar=False)
@@ -293,13 +321,12 @@ rect("Metal2", replica_left + 0.56, row1 + 1.95, replica_left + 0.76, row2 + 1.0
 
 # ibias: the cascode's drain and the replica's gate, over the ring to the resistor and the capacitor
 via12(cascode_left + 0.66, row2 + 2.30)
-via12(replica_right + 0.39, row1 + 1.5)
-rect("Metal2", cascode_left + 0.56, row2 + 1.95, replica_right + 0.49, row2 + 2.65)
-rect("Metal2", replica_right + 0.29, row1 + 1.15, replica_right + 0.49, row2 + 4.3)
-stack("Metal2", "Metal3", replica_right - 0.2, row2 + 4.3, replica_right + 0.8, row2 + 5.3)
-rect("Metal3", replica_right - 0.2, row2 + 4.3, replica_right + 0.8, ring_top + 1.4)
-rect("Metal3", replica_right - 0.2, ring_top + 0.4, bias_cap[0] + 5.5, ring_top + 1.4)
+rect("Metal2", cascode_left + 0.56, row2 + 1.95, ibias_x + 0.1, row2 + 2.65)
+rect("Metal2", ibias_x - 0.1, row1 + 3.19, ibias_x + 0.1, row2 + 4.3)
+stack("Metal2", "Metal3", ibias_x - 0.49, row2 + 4.3, ibias_x + 0.51, row2 + 5.3)
+rect("Metal3", ibias_x - 0.49, row2 + 4.3, ibias_x + 0.51, ring_top + 1.4)
+rect("Metal3", ibias_x - 0.49, ring_top + 0.4, bias_cap[0] + 5.5, ring_top + 1.4)
 rect("Metal3", bias_cap[0] + 3.5, ring_top + 0.4, bias_cap[0] + 5.5, bias_cap[3] + 4.4)
-label("ibias", "Metal3", replica_right + 2.5, ring_top + 0.9)
+label("ibias", "Metal3", ibias_x + 2.2, ring_top + 0.9)
 
 layout.write(output)
