@@ -49,16 +49,30 @@ def stack(bottom, top, x1, y1, x2, y2):
         params[f"{key}_rows"] = cut_count(y2 - y1, metal)
 
     # drop cuts until the stack's own metal fits in the box
-    while True:
+    for _ in range(400):
         cell = layout.create_cell("via_stack", "SG13_dev", params)
         box = cell.dbbox()
         if box.width() <= x2 - x1 + 1e-6 and box.height() <= y2 - y1 + 1e-6:
             break
         for key in [key for key in params if key.endswith("_columns" if box.width() > x2 - x1 else "_rows")]:
             params[key] = max(1, params[key] - 1)
+    else:
+        raise ValueError(f"no {bottom} to {top} stack fits in {x2 - x1:.2f} by {y2 - y1:.2f} um")
     # the cuts sit on the kit's 5 nm grid only if the stack's centre is on a 10 nm one
     centre_x, centre_y = round((x1 + x2) / 0.02) * 0.01, round((y1 + y2) / 0.02) * 0.01
     core.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(centre_x, centre_y)))
+
+
+# long bars get a row of separate stacks, because Magic's resistance extraction puts one node
+# at the middle of a merged array of cuts and so misses a bar's parallel layers
+def islands(bottom, top, x1, y1, x2, y2, width=2.4, space=1.0):
+    levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
+    for metal in levels:
+        rect(metal, x1, y1, x2, y2)
+    count = max(1, int((x2 - x1 + space) / (width + space)))
+    step = (x2 - x1 - width) / max(1, count - 1)
+    for n in range(count):
+        stack(bottom, top, x1 + step * n, y1, x1 + step * n + width, y2)
 
 
 def via12(x, y, rows=2):
@@ -70,13 +84,15 @@ def capacitor(x, y, width, length):
     return x, y, x + width + 1.2, y + length + 1.2
 
 
-def poly_bar(first, last, bar):
-    rect("GatPoly", first - 0.15, bar, last + 0.15, bar + 0.30)
+def poly_bar(first, last, bar, rows=1):
+    rect("GatPoly", first - 0.15, bar, last + 0.15, bar + 0.30 + 0.34 * (rows - 1))
     for j in range(round((last - first) / PITCH) + 1):
-        rect("Cont", first + PITCH * j - 0.08, bar + 0.07, first + PITCH * j + 0.08, bar + 0.23)
+        for row in range(rows):
+            low = bar + 0.07 + 0.34 * row
+            rect("Cont", first + PITCH * j - 0.08, low, first + PITCH * j + 0.08, low + 0.16)
 
 
-def fingers(x, y, number, straps=True, bottom_bar=True, source_metal="Metal3", source_rows=2):
+def fingers(x, y, number, straps=True, bottom_bar=True, source_metal="Metal3", source_rows=2, gate_rows=1):
     width = 0.30 + PITCH * number
     place("nmos", {"w": f"{FINGER * number:g}u", "l": "0.13u", "ng": number}, x, y)
 
@@ -84,7 +100,7 @@ def fingers(x, y, number, straps=True, bottom_bar=True, source_metal="Metal3", s
     first, last = x + 0.405, x + 0.405 + PITCH * (number - 1)
     poly_bar(first, last, y + 3.18)
     if bottom_bar:
-        poly_bar(first, last, y - 0.48)
+        poly_bar(first, last, y - 0.14 - 0.34 * gate_rows, rows=gate_rows)
 
     # sources on the even strips, drains on the odd ones, each side on its own Metal2 bar
     if straps:
@@ -95,8 +111,8 @@ def fingers(x, y, number, straps=True, bottom_bar=True, source_metal="Metal3", s
             else:
                 via12(x + 0.15 + PITCH * k, y + 2.30)
         drain_end = x + width - 0.05 - (PITCH if number % 2 == 0 else 0)
-        stack("Metal2", source_metal, x + 0.05, y + source_low, x + width - 0.05, y + source_high)
-        stack("Metal2", "Metal3", x + 0.56, y + 1.85, drain_end, y + 2.75)
+        islands("Metal2", source_metal, x + 0.05, y + source_low, x + width - 0.05, y + source_high)
+        islands("Metal2", "Metal3", x + 0.56, y + 1.85, drain_end, y + 2.75)
     return x + width
 
 
@@ -139,7 +155,7 @@ gap = 1.2
 # three sections of the input device, each source strip on three Via1 cuts
 sections = [round(m1_left + (0.30 + PITCH * m1_fingers + gap) * n, 2) for n in range(m1_parts)]
 for x in sections:
-    fingers(x, row1, m1_fingers, source_metal="Metal5", source_rows=3)
+    fingers(x, row1, m1_fingers, source_metal="Metal5", source_rows=3, gate_rows=2)
 m1_right = sections[-1] + 0.30 + PITCH * m1_fingers
 last_gate = m1_right - 0.405
 
@@ -153,13 +169,17 @@ run_right = replica_left + 3 * PITCH + 0.30
 replica_right = replica_left + 0.30 + 2 * PITCH
 poly_bar(replica_left + 0.405, replica_left + 0.405 + PITCH, row1 + 3.18)
 
-# gate rails in Metal1 to Metal3, the lower one wide and fed from top metal along its length
+# the lower gate rail is wide, strapped up to top metal and fed from the bus along its length.
+# its upper metals keep 1 um from the source bar and the upper rail stays Metal1 only, because
+# straps beside the source and drain bars added 55 fF to cgs and 20 fF to cgd, 0.7 dB of gain
 rail_left = m1_left - 0.53
 rail_right = last_gate + 0.13
-stack("Metal1", "Metal3", rail_left, row1 + 3.19, rail_right, row1 + 3.59)
-stack("Metal1", "Metal5", rail_left, row1 - 2.0, rail_right, row1 - 0.19)
-stack("Metal5", "TopMetal1", rail_left, row1 - 2.0, rail_right, row1 - 0.36)
-rect("Metal1", rail_left, row1 - 2.0, m1_left - 0.25, row1 + 3.59)
+rect("Metal1", rail_left, row1 + 3.19, rail_right, row1 + 3.47)
+rect("Metal1", rail_left, row1 - 2.6, rail_right, row1 - 0.19)
+islands("Metal1", "Metal4", rail_left, row1 - 2.6, rail_right, row1 - 0.9)
+islands("Metal4", "Metal5", rail_left, ring_bottom + 0.9, rail_right, row1 - 0.9)
+islands("Metal5", "TopMetal1", rail_left, ring_bottom + 0.9, rail_right, row1 - 0.9)
+rect("Metal1", rail_left, row1 - 2.6, m1_left - 0.25, row1 + 3.47)
 for x in sections[1:]:
     rect("Metal1", x - gap + 0.45, row1 - 0.19, x - gap + 0.75, row1 + 3.19)
 
@@ -180,10 +200,10 @@ gate_ring(m2_left, m2_right, row2)
 # mid and drain plates; the source plate is Metal5 with a top metal strap and its pin at the centre
 rect("Metal4", m1_left - 0.1, row1 + 1.85, m1_right + 0.1, row2 + 1.15)
 for x in sections:
-    stack("Metal3", "Metal4", x + 0.56, row1 + 1.85, x + 0.30 + PITCH * m1_fingers - 0.56, row1 + 2.75)
+    islands("Metal3", "Metal4", x + 0.56, row1 + 1.85, x + 0.30 + PITCH * m1_fingers - 0.56, row1 + 2.75)
 rect("Metal3", m2_left - 0.1, row2 + 1.85, m2_right + 0.1, row2 + 7.1)
 rect("Metal5", m1_left - 0.1, row1 + 0.10, m1_right + 0.1, row2 + 1.15)
-stack("Metal5", "TopMetal1", m1_left, row1 + 1.3, m1_right, row2 + 1.15)
+islands("Metal5", "TopMetal1", m1_left, row1 + 2.0, m1_right, row2 + 1.15)
 label("src", "TopMetal1", round((m1_left + m1_right) / 2, 2), row1 + 3.2)
 label("out", "Metal3", m2_left + 10.0, row2 + 5.0)
 
@@ -197,12 +217,17 @@ guard_ring(81.0, ring_bottom, ring_right, ring_top)
 label("vss", "Metal1", 81.4, ring_bottom + 5.0)
 
 # gate bus from the dc block under the input row, and the gate-source pad capacitor
-bus_bottom = ring_bottom - 2.0
+bus_bottom = ring_bottom
 dc_block = capacitor(0.0, 0.0, 63.0, 63.0)
 label("gate_in", "TopMetal1", 31.5, 31.5)
-rect("Metal5", 63.0, bus_bottom, 70.0, row1 - 0.36)
-stack("Metal5", "TopMetal1", 66.8, bus_bottom, 70.0, row1 - 0.36)
-stack("TopMetal1", "TopMetal2", 66.8, bus_bottom, rail_right, row1 - 0.36)
+rect("Metal5", 63.0, bus_bottom, 70.0, row1 - 0.9)
+stack("Metal5", "TopMetal1", 66.8, bus_bottom, 70.0, row1 - 0.9)
+
+# the dc block's plate leaves along its side as well as at its corner
+rect("Metal5", 63.0, bus_bottom, 69.4, ring_top + 5.7)
+for y in range(10, 21, 4):
+    stack("Metal5", "TopMetal1", 66.8, y, 69.4, y + 2.4)
+islands("TopMetal1", "TopMetal2", 66.8, bus_bottom, rail_right, row1 - 0.9, width=3.0, space=2.0)
 
 pad = capacitor(66.0, ring_top + 6.0, 14.0, 14.0)
 rect("Metal5", 70.0, row1 + 0.1, 78.0, pad[1])
@@ -264,7 +289,7 @@ stack("Metal1", "Metal5", strap[0] + 0.1, casc_cap[1] + 18.1, strap[1] - 0.1, ca
 
 # bias feed: gate line from the lower rail's far end to the 20 kohm resistor
 gate_line = last_gate - 0.8
-rect("Metal2", gate_line - 0.1, 0.5, gate_line + 0.1, row1 - 1.9)
+rect("Metal2", gate_line - 0.1, 0.5, gate_line + 0.1, row1 - 2.3)
 feed_x = ring_right + 1.8
 rect("Metal2", gate_line - 0.1, 0.5, feed_x + 0.45, 0.9)
 rect("Metal2", feed_x + 0.05, 0.5, feed_x + 0.45, 1.9)
