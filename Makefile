@@ -9,7 +9,7 @@ LAYOUT_CELLS := lna_core lna_bias st_switch
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all build rtl layout extracted layout_png test signoff sim threshold gmid mismatch_300 crossed flow plots osdi two_tone clean
+.PHONY: all build rtl layout extracted layout_png test signoff sim threshold gmid mismatch_300 crossed flow plots osdi two_tone rc_record rc_threshold clean
 
 all: build test signoff
 
@@ -66,6 +66,17 @@ threshold: build
 gmid:
 	signoff sim benches/design.toml gmid --corner tt,ss_hot,ff_cold --out build/gmid
 	$(PYTHON) benches/gmid_plot.py build/gmid/spec/gmid/*/gmid_sweep.txt
+
+# receive figures and self-test thresholds with the drawn blocks extracted finger by finger,
+# capacitance only against RC, at the corners where wiring resistance costs most. rc_threshold
+# runs 16 threshold searches of several minutes each
+RC_CORNERS ?= tt,ss_cold,ss_hot,ff_hot
+RC_JOBS ?= 3
+rc_record: build
+	$(PYTHON) -m maavik.rc_record --corners $(RC_CORNERS) --jobs $(RC_JOBS) --out build/rc_record
+
+rc_threshold: build
+	$(PYTHON) -m maavik.rc_record --threshold --corners $(RC_CORNERS) --jobs $(RC_JOBS) --out build/rc_threshold
 
 clean:
 	rm -rf build spec
