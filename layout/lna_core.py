@@ -175,11 +175,10 @@ poly_bar(replica_left + 0.405, replica_left + 0.405 + PITCH, row1 + 3.18)
 rail_left = m1_left - 0.53
 rail_right = last_gate + 0.13
 rect("Metal1", rail_left, row1 + 3.19, rail_right, row1 + 3.47)
-rect("Metal1", rail_left, row1 - 2.6, rail_right, row1 - 0.19)
-islands("Metal1", "Metal4", rail_left, row1 - 2.6, rail_right, row1 - 0.9)
-islands("Metal4", "Metal5", rail_left, ring_bottom + 0.9, rail_right, row1 - 0.9)
+rect("Metal1", rail_left, ring_bottom + 0.9, rail_right, row1 - 0.19)
+islands("Metal1", "Metal5", rail_left, ring_bottom + 0.9, rail_right, row1 - 0.9)
 islands("Metal5", "TopMetal1", rail_left, ring_bottom + 0.9, rail_right, row1 - 0.9)
-rect("Metal1", rail_left, row1 - 2.6, m1_left - 0.25, row1 + 3.47)
+rect("Metal1", rail_left, ring_bottom + 0.9, m1_left - 0.25, row1 + 3.47)
 for x in sections[1:]:
     rect("Metal1", x - gap + 0.45, row1 - 0.19, x - gap + 0.75, row1 + 3.19)
 
@@ -205,7 +204,6 @@ rect("Metal3", m2_left - 0.1, row2 + 1.85, m2_right + 0.1, row2 + 7.1)
 rect("Metal5", m1_left - 0.1, row1 + 0.10, m1_right + 0.1, row2 + 1.15)
 islands("Metal5", "TopMetal1", m1_left, row1 + 2.0, m1_right, row2 + 1.15)
 label("src", "TopMetal1", round((m1_left + m1_right) / 2, 2), row1 + 3.2)
-label("out", "Metal3", m2_left + 10.0, row2 + 5.0)
 
 # room for the replica's cascode above the replica
 replica_cascode_fingers = 1
@@ -221,19 +219,18 @@ bus_bottom = ring_bottom
 dc_block = capacitor(0.0, 0.0, 63.0, 63.0)
 label("gate_in", "TopMetal1", 31.5, 31.5)
 rect("Metal5", 63.0, bus_bottom, 70.0, row1 - 0.9)
-stack("Metal5", "TopMetal1", 66.8, bus_bottom, 70.0, row1 - 0.9)
 
 # the dc block's plate leaves along its side as well as at its corner
 rect("Metal5", 63.0, bus_bottom, 69.4, ring_top + 5.7)
-for y in range(10, 21, 4):
-    stack("Metal5", "TopMetal1", 66.8, y, 69.4, y + 2.4)
-islands("TopMetal1", "TopMetal2", 66.8, bus_bottom, rail_right, row1 - 0.9, width=3.0, space=2.0)
+for n in range(6):
+    stack("Metal5", "TopMetal1", 65.4, bus_bottom + 0.2 + 3.4 * n, 69.3, bus_bottom + 2.6 + 3.4 * n)
+islands("TopMetal1", "TopMetal2", 65.3, bus_bottom, rail_right, row1 - 0.9, width=3.0, space=2.0)
 
 pad = capacitor(66.0, ring_top + 6.0, 14.0, 14.0)
 rect("Metal5", 70.0, row1 + 0.1, 78.0, pad[1])
 stack("Metal3", "Metal5", 70.0, row1 + 0.1, 84.5, row2 + 1.15)
 rect("Metal5", 84.0, row1 + 0.1, m1_left, row2 + 1.15)
-rect("TopMetal1", 66.8, bus_bottom, 69.8, pad[1] + 2.0)
+rect("TopMetal1", 65.3, bus_bottom, 69.8, pad[1] + 2.0)
 
 # cascode gate: decoupling capacitor and feed resistor
 casc_left = m2_left - 3.2
@@ -277,6 +274,12 @@ rect("Metal1", clamp_upper - 0.53, row2 + 3.19, clamp_upper_right + 0.53, row2 +
 tank_cap = capacitor(casc_feed_x + 2.2, casc_cap[1], 32.0, 32.0)
 stack("Metal3", "TopMetal1", tank_cap[0] + 1.0, ring_top - 1.6, m2_right + 0.1, tank_cap[1] - 0.7)
 rect("TopMetal1", tank_cap[0] + 1.0, ring_top - 1.6, m2_right + 0.1, tank_cap[1] + 2.0)
+label("out", "TopMetal1", round((tank_cap[0] + 1.0 + m2_right) / 2, 2), ring_top)
+
+# the drain plate's far end reaches the tank through Metal5, so that no drain is far from the pin
+rect("Metal4", m2_left + 0.5, ring_top - 1.6, tank_cap[0] + 1.0, ring_top + 0.9)
+rect("Metal5", m2_left + 0.5, ring_top - 1.6, tank_cap[0] + 1.0, ring_top + 0.9)
+islands("Metal3", "Metal5", m2_left + 0.5, ring_top - 1.6, tank_cap[0] + 0.4, ring_top + 0.9)
 rect("Metal5", tank_cap[0] + 5.0, tank_cap[3], tank_cap[2] - 5.0, tank_cap[3] + 4.7)
 rect("Metal5", casc_feed_x - 0.4, tank_cap[3] + 2.2, tank_cap[0] + 6.0, casc_feed_top + 2.25)
 stack("Metal1", "Metal5", casc_feed_x - 0.3, casc_feed_top + 0.15, casc_feed_x + 0.8, casc_feed_top + 2.15)
