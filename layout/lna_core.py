@@ -65,7 +65,7 @@ def stack(bottom, top, x1, y1, x2, y2):
 
 # long bars get a row of separate stacks, because Magic's resistance extraction puts one node
 # at the middle of a merged array of cuts and so misses a bar's parallel layers
-def islands(bottom, top, x1, y1, x2, y2, width=2.4, space=1.0):
+def islands(bottom, top, x1, y1, x2, y2, width=4.0, space=0.8):
     levels = METALS[METALS.index(bottom):METALS.index(top) + 1]
     for metal in levels:
         rect(metal, x1, y1, x2, y2)
@@ -104,16 +104,20 @@ def fingers(x, y, number, straps=True, bottom_bar=True, source_metal="Metal3", s
 
     # sources on the even strips, drains on the odd ones, each side on its own Metal2 bar
     if straps:
-        source_low, source_high = (0.25, 1.15) if source_rows == 2 else (0.10, 1.35)
+        (source_low, source_high), (drain_low, drain_high) = BARS[source_rows]
         for k in range(number + 1):
             if k % 2 == 0:
                 via12(x + 0.15 + PITCH * k, y + (source_low + source_high) / 2, rows=source_rows)
             else:
-                via12(x + 0.15 + PITCH * k, y + 2.30)
+                via12(x + 0.15 + PITCH * k, y + (drain_low + drain_high) / 2)
         drain_end = x + width - 0.05 - (PITCH if number % 2 == 0 else 0)
         islands("Metal2", source_metal, x + 0.05, y + source_low, x + width - 0.05, y + source_high)
-        islands("Metal2", "Metal3", x + 0.56, y + 1.85, drain_end, y + 2.75)
+        islands("Metal2", "Metal3", x + 0.56, y + drain_low, drain_end, y + drain_high)
     return x + width
+
+
+# source and drain bars against the Via1 rows on each source strip
+BARS = {2: ((0.25, 1.15), (1.85, 2.75)), 4: ((0.10, 1.83), (2.05, 2.95))}
 
 
 def strip(x, k, y1, y2):
@@ -155,7 +159,7 @@ gap = 1.2
 # three sections of the input device, each source strip on three Via1 cuts
 sections = [round(m1_left + (0.30 + PITCH * m1_fingers + gap) * n, 2) for n in range(m1_parts)]
 for x in sections:
-    fingers(x, row1, m1_fingers, source_metal="Metal5", source_rows=3, gate_rows=2)
+    fingers(x, row1, m1_fingers, source_metal="Metal5", source_rows=4, gate_rows=2)
 m1_right = sections[-1] + 0.30 + PITCH * m1_fingers
 last_gate = m1_right - 0.405
 
@@ -197,9 +201,9 @@ m2_right = fingers(m2_left, row2, m2_fingers, source_metal="Metal4")
 gate_ring(m2_left, m2_right, row2)
 
 # mid and drain plates; the source plate is Metal5 with a top metal strap and its pin at the centre
-rect("Metal4", m1_left - 0.1, row1 + 1.85, m1_right + 0.1, row2 + 1.15)
+rect("Metal4", m1_left - 0.1, row1 + 2.05, m1_right + 0.1, row2 + 1.15)
 for x in sections:
-    islands("Metal3", "Metal4", x + 0.56, row1 + 1.85, x + 0.30 + PITCH * m1_fingers - 0.56, row1 + 2.75)
+    islands("Metal3", "Metal4", x + 0.56, row1 + 2.05, x + 0.30 + PITCH * m1_fingers - 0.56, row1 + 2.95)
 rect("Metal3", m2_left - 0.1, row2 + 1.85, m2_right + 0.1, row2 + 7.1)
 rect("Metal5", m1_left - 0.1, row1 + 0.10, m1_right + 0.1, row2 + 1.15)
 islands("Metal5", "TopMetal1", m1_left, row1 + 2.0, m1_right, row2 + 1.15)
@@ -317,11 +321,13 @@ bank = [capacitor(x, y, width, length) for y in (bank_bottom, bank_bottom + leng
         for x in (0.0, width + 1.2)]
 rect("TopMetal1", width - 1.0, bank_bottom + 0.6, width + 3.4, bank[-1][3] - 0.6)
 rect("TopMetal1", 0.6, bank_bottom + length - 1.0, bank_right - 0.6, bank_bottom + length + 3.4)
-label("vdd", "TopMetal1", 50.0, bank_bottom + 20.0)
 
 # vdd from the bank down to the tank capacitor's plate
 stack("Metal5", "TopMetal1", tank_cap[0] + 5.0, tank_cap[3] + 1.2, tank_cap[2] - 5.0, tank_cap[3] + 4.5)
 rect("TopMetal1", tank_cap[0] + 5.0, tank_cap[3] + 1.2, tank_cap[2] - 5.0, bank_bottom + 4.0)
+
+# the vdd pin sits where the tank's circulating current turns, beside the tank capacitor
+label("vdd", "TopMetal1", round((tank_cap[0] + tank_cap[2]) / 2, 2), tank_cap[3] + 3.0)
 
 taps = [bank_bottom - 0.6 + 24.0 * n for n in range(5)] + [bank[-1][3] - 1.5]
 for y in taps:
