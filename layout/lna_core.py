@@ -156,7 +156,7 @@ m1_fingers = 46
 m2_fingers = 65
 gap = 1.2
 
-# three sections of the input device, each source strip on three Via1 cuts
+# three sections of the input device
 sections = [round(m1_left + (0.30 + PITCH * m1_fingers + gap) * n, 2) for n in range(m1_parts)]
 for x in sections:
     fingers(x, row1, m1_fingers, source_metal="Metal5", source_rows=4, gate_rows=2)
@@ -200,7 +200,7 @@ m2_left = round((m1_left + m1_right) / 2 - (0.30 + PITCH * m2_fingers) / 2, 2)
 m2_right = fingers(m2_left, row2, m2_fingers, source_metal="Metal4")
 gate_ring(m2_left, m2_right, row2)
 
-# mid and drain plates; the source plate is Metal5 with a top metal strap and its pin at the centre
+# mid and drain plates, and the source plate in Metal5 under a top metal strap with its pin at the centre
 rect("Metal4", m1_left - 0.1, row1 + 2.05, m1_right + 0.1, row2 + 1.15)
 for x in sections:
     islands("Metal3", "Metal4", x + 0.56, row1 + 2.05, x + 0.30 + PITCH * m1_fingers - 0.56, row1 + 2.95)
