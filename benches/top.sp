@@ -13,9 +13,14 @@ vant_on ant_mid 0 sin(0 6.325m 2.44g 0)
 vant_off ant ant_mid sin(0 -6.325m 2.44g 59.836066n)
 rant ant rfin 50
 
+* trapezoidal at 36 steps a period of the tone, as in the self-test verdict. At tt the receive
+* gain read 0.034 db above a run at 60 steps and reltol 1e-4, and the run took 144 s of cpu
+* in place of 255 s with gear at reltol 1e-4 and 40 steps (drawn blocks extracted)
+.option method=trap reltol=3e-3 klu
+
 .control
 save v(rfin) v(rfout) v(cmp_clk) v(pass_out) v(done_out) v(vdd) v(xdut.det_lna) v(xdut.det_ref)
-tran 10p $&tester_end 0 10.25p
+tran 10p $&tester_end 0 11.38p
 
 * receive gain over 80 whole periods
 let omega = 2*pi*2.44e9
