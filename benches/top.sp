@@ -14,9 +14,10 @@ vant_off ant ant_mid sin(0 -6.325m 2.44g 59.836066n)
 rant ant rfin 50
 
 * trapezoidal at 36 steps a period of the tone, as in the self-test verdict. At tt the receive
-* gain read 0.034 db above a run at 60 steps and reltol 1e-4, and the run took 144 s of cpu
-* in place of 255 s with gear at reltol 1e-4 and 40 steps (drawn blocks extracted)
-.option method=trap reltol=3e-3 klu
+* gain read 0.035 db above a run at 60 steps and reltol 1e-4, and the run took 112,000 newton
+* iterations and 109 s of cpu, where gear at reltol 1e-4 and 40 steps took 204,000 and 255 s
+* (drawn blocks extracted)
+.option method=trap reltol=1e-3 klu
 
 .control
 save v(rfin) v(rfout) v(cmp_clk) v(pass_out) v(done_out) v(vdd) v(xdut.det_lna) v(xdut.det_ref)
