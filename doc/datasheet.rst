@@ -428,8 +428,20 @@ tone reaches a reference detector through a divider drawn beside the attenuator.
 identical squaring detectors, biased in weak inversion from one gate line, turn the
 LNA output and the reference into voltages, and a StrongARM comparator decides which
 is the larger. The verdict flips where the LNA's gain equals the divider ratio over
-the attenuator ratio, nominally 16.0 dB, so a part of 17.5 dB must pass and a part of
-14.5 dB must fail.
+the attenuator ratio, so a part of 17.5 dB must pass and a part of 14.5 dB must fail.
+The divider's trim segment of ten units centres the threshold between the two tightest
+cases, the 17.5 dB part at ss_cold and the 14.5 dB part at ff_hot with the antenna port
+open.
+
+Each detector takes its input through a 4 pF DC block, a 20 um PMOS switch and 0.2 pF.
+The LNA-side detector's switch is on only while st_en is high, because the detector's
+cubic current returns into rfout and would hold the LNA's IIP3 near -14.4 dBm. While it
+is off, a stand-in load (a like switch into 69 fF) is on in its place, so that the tank
+sees nearly the same load in both modes. The gain from rfin to rfout at 2.44 GHz then
+moves by -0.07 to +0.09 dB between receive and test over the corners (row
+test_gain_shift), against -0.8 to +0.7 dB without the stand-in. The reference
+detector's switch is always on and its stand-in always off, so the two detectors stay
+alike. Both detectors stay biased, so that the reference check finds them settled.
 
 Sequence
 ~~~~~~~~
@@ -615,92 +627,65 @@ source that drives rfin to it.
 
 Bench model sets the parameters at each corner from the transistors, with lna_core,
 lna_bias and st_switch extracted. An AC and a .noise run give the gain, the port
-impedances and the noise, and a single-tone transient at -45, -39 and -33 dBm gives
-the fundamental phasors from which a1 and a3 are fitted together. The bench then
-simulates the compiled model: a two-tone transient gives the IIP3 (row iip3), and an
-AC run gives the gain at 2.44 GHz, which is compared with the transistors' AC gain
-(row model_agreement). The fit never sees that AC gain.
+impedances and the noise. A transient drives three copies of the receive path with two
+tones at 2.44 and 2.48 GHz, at -45, -40 and -35 dBm available a tone, and reads the
+phasors at both tones and at both IM3 products (2.40 and 2.52 GHz) over a 25 ns window
+after 10 ns of settling. a1 is the intercept of the 2.44 GHz gain against input power.
+Each product gives its own a3, the fit keeps the worse one, and it refuses a sweep
+whose worse product does not rise 3:1 within 0.3 dB/dB between neighbouring levels. The
+bench then simulates the compiled model: a two-tone transient gives the IIP3 (row
+iip3), and an AC run gives the gain at 2.44 GHz, which is compared with the transistors'
+AC gain (row model_agreement). The fit never sees that AC gain.
 
-.. list-table:: Model parameters from bench model, and its figures
+The levels lie 10 dB above the -65 to -55 dBm at which the products were first read,
+because with the detector cut off the products at -65 dBm a tone stand 134 dB under the
+tones, where the trapezoidal transient's own error moved them by 2 dB between 64 and
+128 steps a period. At -45 to -35 dBm they rise 3.00 to 3.13 dB/dB at every corner.
+
+MODEL_TABLE
+
+The model's cubic is memoryless, so its two products are equal, and its quadrature part
+is formed by a time derivative scaled to 2.44 GHz. It reads between 0.2 dB under and
+0.4 dB over the transistors' worse product, which ``make two_tone`` records at the five
+corners.
+
+TWO_TONE_TABLE
+
+The IM3 of the transistors came almost whole from the LNA-side detector while it stayed
+on rfout. Two-tone runs on the schematic at tt, each with one suspect taken out or held
+linear, gave the worse product's intercept below.
+
+.. list-table:: Contributors to IM3, two tones at -45 dBm, tt, schematic
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 50 25 25
 
-   * - Parameter
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-     - ff_hot
-   * - a1, dB at its phase in degrees
-     - 22.87 at 92.5
-     - 23.37 at 65.4
-     - 23.35 at 65.4
-     - 21.12 at 112.3
-     - 21.21 at 113.6
-   * - a3 relative to a1 (real, imaginary), 1/V2
-     - -1141, 3038
-     - -8, 3554
-     - 110, 2737
-     - -1456, 1851
-     - -776, 955
-   * - Input impedance, ohm
-     - 44.8 - j15.4
-     - 48.0 - j11.2
-     - 46.9 - j11.0
-     - 44.0 - j20.0
-     - 42.6 - j20.6
-   * - Output impedance, ohm
-     - 108 + j121
-     - 187 + j120
-     - 189 + j113
-     - 66 + j104
-     - 67 + j102
-   * - Noise figure, dB (model and transistors)
-     - 1.33
-     - 1.09
-     - 1.60
-     - 1.06
-     - 1.54
-   * - IIP3, dBm (row iip3)
-     - -12.28
-     - -12.53
-     - -11.28
-     - -11.97
-     - -9.00
-   * - Gain error at 2.44 GHz, dB (row model_agreement)
-     - 0.017
-     - 0.009
-     - 0.012
-     - 0.027
-     - 0.029
+   * - Circuit
+     - IIP3, worse product
+     - Change
+   * - Detector on rfout through 0.2 pF, as before
+     - -14.40 dBm
+     -
+   * - Detector cut off (base of the rows below)
+     - +2.02 dBm
+     - +16.4 dB
+   * - Mixer switches as 31.1 ohm resistors
+     - +2.26 dBm
+     - +0.24 dB
+   * - Bias feed held by an ideal source at the replica's voltage
+     - +2.00 dBm
+     - -0.02 dB
+   * - Self-test switch replaced by 0.5 pF
+     - +2.01 dBm
+     - -0.01 dB
+   * - Cascode twice as wide
+     - +3.96 dBm
+     - +1.94 dB
 
-The cubic fit leaves a residual of 1 to 9% of the cubic's own gain change at the top
-level. A memoryless cubic gives equal IM3 products on both sides, while the
-transistors do not. ``make two_tone`` drives the transistors at tt with two tones at
-2.44 and 2.48 GHz and reads both IM3 products over a 25 ns window.
-
-.. list-table:: Two-tone IIP3 of the transistors at tt against the model's -12.28 dBm
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Level of each tone
-     - IIP3 from the 2.40 GHz product
-     - IIP3 from the 2.52 GHz product
-     - Model minus the worse side
-   * - -45 dBm
-     - -13.02 dBm
-     - -13.88 dBm
-     - +1.60 dB
-   * - -35 dBm
-     - -9.12 dBm
-     - -9.83 dBm
-     - -2.45 dB
-
-The two products differ by 0.7 to 0.9 dB, and the transistors' intercept rises with
-level, because the self-test detector on rfout is the main source of distortion and
-its weak-inversion law is not a cubic. At -45 dBm a tone the model reads 1.6 dB better
-than the transistors' worse product, which still lies above the specification's
--14 dBm.
+With the detector cut off, the cascode and the input device make what is left, the
+mixer switches about 5% of the IM3 voltage, and the bias feed and the self-test switch
+nothing that shows. The stand-in load that takes the detector's place in receive costs
+about 1.4 dB of intercept at tt, because its switch's channel carries the RF current
+into 69 fF.
 
 Sequencer implementation
 ------------------------
@@ -735,15 +720,29 @@ in LVS. The sign-off rows simulate their extracted netlists, with every capacita
 kept and the fingers of each device merged as the schematic draws them. The
 transformer and the tank inductor are lumped models outside the drawn core.
 
+M1's gate is fed along its whole length from a top-metal bus through rows of
+separate via stacks, because Magic's RC extraction joins one continuous via array at a
+single point. Its source plate is strapped in top metal with the src pin at the
+strap's centre, and the out and vdd pins sit at the tank capacitor. The replica of M1
+sits in M1's own run of active at its finger pitch between dummy gates, and each unit
+of the bias cell's beta multiplier sits between two dummy fingers at the same pitch,
+because the kit's models carry no stress terms. In st_switch the attenuator's vss
+return and att node are plates with via arrays up to TopMetal2, the series units sit
+among the shunt units over the series switch, and the divider sits over the tracking
+switch. WIRING_RECORD
+
 .. figure:: lna_core_layout.png
 
-   lna_core: the input device, the cascode and the damped decoupling bank.
+   lna_core: the input device in three sections with the replica in the last, the
+   gate bus, the source strap, the cascode and the damped decoupling bank.
 
 .. figure:: lna_bias_layout.png
 
-   lna_bias: the constant-gm loop, the detector bias loop and their start-up branches.
+   lna_bias: the constant-gm loop with each unit between dummy fingers, the detector
+   bias loop and their start-up branches.
 
 .. figure:: st_switch_layout.png
 
-   st_switch: the rppd attenuator and divider side by side, and the series and shunt
-   switches.
+   st_switch: the attenuator in three rows over the series switch, the series units
+   among the shunt units, the divider over the tracking switch, vss and tone on plates
+   up to TopMetal2.

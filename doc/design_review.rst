@@ -487,16 +487,30 @@ later work and are not built yet.
      - serious
      - The shunt return and the att node drawn as plates with full via arrays up to
        top metal, the series units among the shunt units, the series switch under
-       the array's centre.
-     - ``make rc_record``.
+       the array's centre. The vss return is now 0.049 ohm from the units' heads to
+       the pin, 0.032 ohm of it the heads' own contacts, and att 0.005 ohm beyond the
+       heads. On st_switch alone at 2.44 GHz, RC against capacitance-only moves rfin
+       over ref by -0.004 and +0.006 dB at tt and ff_hot with 25 ohm at rfin, and by
+       +0.042 and +0.053 dB with 50 ohm (the port open), against +0.371 and +0.454 dB
+       before.
+     - Bench st_switch_ac under ``benches/st_switch_wiring.toml`` and its
+       capacitance-only twin. The threshold search through the whole circuit under RC
+       (``make rc_threshold``) is not run, because one RC self-test run took over 30
+       minutes; it is on the pending list.
    * - L14
      - M1's gate rails (3.45 ohm average over 138 fingers) raised the noise figure by
        0.27 to 0.30 dB, and the source pin at one end of the plate (0.49 ohm) took
        M1's gm at ss_hot from 60.79 to 57.15 mS, under row m1_gm.
      - serious
-     - M1's gate fed at the centre of each finger section from a top-metal bus with
-       strapped rails, the source pin at the plate's centre with a top-metal strap.
-     - ``make rc_record``.
+     - M1's gate fed along each section from a top-metal bus through rows of
+       separate via stacks, the source plate strapped in top metal with its pin at
+       the centre, the out pin at the tank capacitor. The core's gate went from 3.45
+       to 0.35 ohm and its source from 0.49 to 0.16 ohm, and with only lna_core in RC
+       its cost at ss_hot fell from 0.27 to 0.09 dB of noise figure and from 6.3 to
+       2.2% of gm.
+     - ``make rc_record``, all three drawn blocks in RC: still 0.11 to 0.14 dB of
+       noise figure and 6.6 to 7.7% of gm over four corners, most of the gm in
+       lna_bias's wiring. On the pending list (wiring_resistance).
    * - L15
      - The replica and the bias cell's matched units were two-finger devices on their
        own active while M1 sits in runs of 46 fingers, a difference that no model

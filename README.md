@@ -246,19 +246,26 @@ Interpolated in power between its 14.5 and 17.5 dB runs, the threshold lies at
 ## Simulation cost
 
 A self-test run is a shunt search of four AC runs and one verdict transient of 362 ns
-with the tone at 30 steps a period, trapezoidal, at reltol 1e-3, and the sequencer in
-d_cosim. At tt it takes about 100 s of CPU for the verdict and 6 to 20 s of wall
-time for the search, with all three drawn blocks extracted and merged. About three quarters of the
-verdict's time goes to loading the device equations, 3 Newton iterations a time point,
-so the cost follows the iteration count and not the matrix size (KLU saved 4%). At 40
-steps a period and reltol 1e-4 the verdict took 177 s, and the detector difference at
-the verdict strobe differed by 0.21 mV (0.014 dB of threshold). Finger by finger,
-lna_core's extraction alone took bench top from 160 s to 551 s. The clean `.ci/run`
-of commit a73d4e7 took 44 minutes on 8 cores (2638 s), 40 of them in the
-whole-circuit rows (2410 s) and 2 in its four planted faults. The clean run of commit
-65ce051 had taken 32 minutes. Since then the model's bench (five runs of about 40 s of
-CPU), the kick row's eight self-test runs, the OpenROAD flow (about 140 s on two
-cores) and two faults were added, so the run is further over the 30 minute aim.
+with the tone at 36 steps a period, trapezoidal, reltol 1e-3 and KLU, and the sequencer
+in d_cosim. On the 8 sign-off samples at 14.5 dB, with the drawn blocks extracted, the
+verdict took 105 s of CPU on average at tt and 104 s at ff_hot, and its detector
+difference at the verdict strobe read at most 0.14 mV (0.014 dB at the measured
+9.9 mV/dB) and 0.01 mV below runs at 60 steps and reltol 1e-4. At the earlier 30 steps
+it took 96 s but read 0.22 to 0.25 mV (0.025 dB) below at tt, outside the 0.02 dB
+allowed. About 80% of the time goes to loading the device equations, at 3 Newton
+iterations a time point while the tone runs and 2 without it, whatever the step or
+reltol. Only abstol moved the count, and at 1e-6 it wrecked the microampere detectors'
+operating point. KLU saved 9%, reltol 3e-3 another 4% but moved the strobe kick at
+ff_hot by up to 0.34 mV, and a coarse step before a fine window ahead of the strobe
+saved at most 15%. Bench top at tt, with the verdict's step, took 109 s of CPU in place
+of 255 s with gear at 40 steps, and its gain read 0.035 dB above 60 steps. These runs
+shared the machine, so their CPU figures carry a few percent of noise.
+
+The remaining lever is a shorter fixed wait, which needs detectors that settle faster
+so that the threshold stays the same for a tester clock of 25 and 100 MHz. It is not
+built, and CI stays over its 30 minute aim (see `signoff/pending`, row ci_time).
+
+CI_RUN_FIGURES
 
 ## Use
 
