@@ -179,16 +179,32 @@ within a quarter of the detector difference for 0.1 dB at ff_hot (9.4 mV/dB ther
 These come from make targets and design benches run beside the sign-off run, each
 named with the view it simulated. The threshold searches run `benches/design.toml`,
 which simulates lna_core and st_switch from their merged extractions and lna_bias from
-its schematic, with no mismatch. The threshold, two-tone, noise, offset and
-crossed-corner records ran on the circuit of commit 2aab3d1, which the sign-off run
-above also holds.
+its schematic, with no mismatch.
+
+### Present circuit
+
+| Record | Figure | Run and view |
+|---|---|---|
+| Self-test threshold, tester at 100 MHz, port at 50 ohm | tt 16.30, ss_cold 16.34 dB | `make threshold CORNER=...`, circuit of commit 1f2c0d4 (ten-unit trim, lna_core before its redraw); lna_core's new drawing came in during the ss_cold search |
+| Self-test threshold, tester at 100 MHz, antenna port open | ff_hot 15.73 dB | `make threshold CORNER=ff_hot ANTENNA=open`, same circuit |
+| Threshold before the trim moved from eight to ten units | ss_cold 15.98 dB, ff_hot with the port open 15.39 dB | `make threshold`, detector switch and stand-in in place |
+| Two-tone IIP3 of the transistors at five corners | TWO_TONE_SUMMARY | `make two_tone` figures, read from bench model's runs in the sign-off run below |
+| Contributors to the transistors' IM3 at tt | detector on rfout -14.40 dBm, cut off +2.02 dBm; mixer switches held linear +0.24 dB, bias feed -0.02 dB, self-test switch -0.01 dB, cascode twice as wide +1.94 dB | two-tone runs at -45 to -35 dBm a tone, schematic, one suspect changed in a copy each (the datasheet's Behavioural model section) |
+| Gain between receive and test with the detector switch but no stand-in | -0.71 (ss_cold), -0.81 (ss_hot), +0.18 (tt), +0.74 (ff_cold), +0.72 dB (ff_hot) | AC at 2.44 GHz, design bench in a copy, drawn blocks extracted |
+| Wiring resistance, all three drawn blocks extracted finger by finger, RC against capacitance-only | noise figure +0.119, +0.106, +0.144, +0.128 dB and M1's gm -7.3, -6.6, -6.7, -7.7% at tt, ss_cold, ss_hot and ff_hot, against 0.05 dB and 2%; gain -0.23 to -0.35 dB | `make rc_record` on commit ffc31a6 (lna_bias not yet redrawn) |
+| Wiring resistance, one block at a time at ss_hot | lna_bias gm -4.5%, noise figure +0.045 dB; lna_core gm -2.2%, +0.094 dB (from -6.3% and +0.27 dB before its redraw) | `make rc_record` with one block in RC, in a copy |
+| Wiring resistance of st_switch alone, 2.44 GHz, rfin over ref | -0.004 and +0.006 dB at tt and ff_hot with 25 ohm at rfin, +0.042 and +0.053 dB with 50 ohm, against -0.002, +0.077, +0.371 and +0.454 dB before the redraw | `signoff sim benches/st_switch_wiring.toml st_switch_ac` and its capacitance-only twin |
+
+### Earlier circuits
+
+The records below ran on the circuit of commit 2aab3d1 or a73d4e7, before the
+detector switch, the stand-in load and the ten-unit trim, and are not rerun.
 
 | Record | Figure | Run and view |
 |---|---|---|
 | Self-test threshold, tester at 100 MHz, port at 50 ohm | tt 16.03, ss_cold 16.14, ss_hot 16.14, ff_cold 15.94, ff_hot 15.92 dB | `make threshold CORNER=...` |
 | Self-test threshold, tester at 25 MHz, port at 50 ohm | tt 16.04, ff_hot 15.94 dB, 0.007 and 0.012 dB over the 100 MHz figures | `make threshold CORNER=... TESTER_MHZ=25` |
 | Self-test threshold, tester at 100 MHz, antenna port open | tt 15.51, ss_cold 15.58, ss_hot 15.56, ff_cold 15.49, ff_hot 15.44 dB, 0.46 to 0.57 dB under the terminated figures | `make threshold CORNER=... ANTENNA=open` |
-| Two-tone IIP3 of the transistors at tt, 2.44 and 2.48 GHz | at -45 dBm a tone -13.02 dBm (2.40 GHz product) and -13.88 dBm (2.52 GHz), at -35 dBm -9.12 and -9.83 dBm, against the model's -12.28 dBm | `make two_tone`, all three blocks extracted |
 | Detector noise across the comparator inputs, switch on, no tone | 0.54, 0.43, 0.56, 0.51, 0.63 mV rms (tt, ss_cold, ss_hot, ff_cold, ff_hot), 0.60 to 0.87 mV rms between two strobes 250 ns apart | design bench detector_noise, .noise, lna_core and st_switch extracted |
 | Comparator's switched offset during the reference check | 8.1, 3.9, 5.6, 11.9, 15.2 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot), trip point within 0.23 mV of zero with the offset off | design bench comparator_offset, schematic, 60 kohm inputs, 0.42 mV steps |
 | Verdict strobe's kick at 16.0 dB, ff corners | 0.02 mV at ff_cold (sample 6), 0.05 mV at ff_hot (sample 3) | bench selftest, single runs beside the sign-off run |
