@@ -176,6 +176,7 @@ guard_ring(0.0, 0.0, nmos_right, nmos_top)
 label("vss", "Metal1", 0.4, 6.0)
 
 source_track = (1.5, 2.1)
+nsrc_track = (1.1, 2.3)
 TRACKS = {net: (14.0 + i, 14.5 + i) for i, net in
           enumerate(["dsense", "sense", "ndet", "pdet", "pcasc", "pgate", "ngate", "ibias_lna"])}
 STACK_BAND = (25.0, 25.8)
@@ -215,11 +216,13 @@ for x, role in zip(pair_columns, pair_roles):
     for k in (0, 1, 3, 4):
         via12(strip_x(x, k, pair_length), pair_low + 0.8)
     if role == "xm2":
-        rect("Metal2", x + 0.05, source_track[0], x + pair_unit - 0.05, pair_low + 1.15)
-        stack("Metal2", "Metal3", x + 0.05, source_track[0], x + pair_unit - 0.05, source_track[1])
+        rect("Metal2", x + 0.05, nsrc_track[0], x + pair_unit - 0.05, pair_low + 1.15)
+        for x1, x2 in ((x + 0.05, x + pair_unit / 2 - 0.25), (x + pair_unit / 2 + 0.25, x + pair_unit - 0.05)):
+            stack("Metal2", "Metal3", x1, nsrc_track[0], x2, nsrc_track[1])
     else:
         rect("Metal2", x + 0.05, 0.14, x + pair_unit - 0.05, pair_low + 1.15)
-        stack("Metal1", "Metal2", x + 0.05, 0.14, x + pair_unit - 0.05, 0.64)
+        for x1, x2 in ((x + 0.05, x + pair_unit / 2 - 0.25), (x + pair_unit / 2 + 0.25, x + pair_unit - 0.05)):
+            stack("Metal1", "Metal2", x1, 0.14, x2, 0.64)
 
 # nright, the drains of xm2 under xm12
 right_bus = (pair_low + 3.65, pair_low + 4.05)
@@ -286,13 +289,24 @@ drop("pcasc", strip_x(xm15_x, 1, 4.5), pair_high + 2.85, 0.2)
 ncasc_x = 19.32
 stack("Metal1", "Metal2", ncasc_x - 0.2, ncasc_line[0], ncasc_x + 0.2, ncasc_line[1])
 
-# r1: three short bars in series from nsrc to the ring
-r1_heads = [resistor(x, 1.73, 0.615, 0.5) for x in (4.5, 3.05, 1.6)]
-stack("Metal1", "Metal3", *r1_heads[0][0])
-rect("Metal3", r1_heads[0][0][0], source_track[0], pair_main[-1] + 1.2, source_track[1])
-rect("Metal1", r1_heads[1][1][0], r1_heads[1][1][1], r1_heads[0][1][2], r1_heads[0][1][3])
-rect("Metal1", r1_heads[2][0][0], r1_heads[2][0][1], r1_heads[1][0][2], r1_heads[1][0][3])
-rect("Metal1", 0.14, r1_heads[2][1][1], r1_heads[2][1][2], r1_heads[2][1][3])
+# r1: five bars up the left edge, from nsrc at the lowest to the ring at the top. magic gives each
+# head 15 ohm per cut of its bar contact, against the 4.5 ohm um that the kit's model takes off
+# each head in a resistance extraction, so bars 1.03 um wide (three cuts) keep the excess near 5 ohm
+r1_heads = [resistor(2.0, 1.73 + 1.9 * i, 1.03, 0.5, horizontal=True) for i in range(5)]
+for i in (0, 2):
+    rect("Metal1", 1.0, r1_heads[i][0][1], r1_heads[i + 1][0][2], r1_heads[i + 1][0][3])
+for i in (1, 3):
+    rect("Metal1", r1_heads[i][1][0], r1_heads[i][1][1], 3.3, r1_heads[i + 1][1][3])
+rect("Metal1", 0.14, r1_heads[4][0][1], r1_heads[4][0][2], r1_heads[4][0][3])
+
+# nsrc from the lowest head onto a wide Metal3 track, through separate via stacks
+rect("Metal1", r1_heads[0][1][0], nsrc_track[0], 5.6, r1_heads[0][1][3])
+stack("Metal1", "Metal3", *r1_heads[0][1])
+for metal in ("Metal2", "Metal3"):
+    rect(metal, r1_heads[0][1][0], nsrc_track[0], 5.2, r1_heads[0][1][3])
+for x1, x2 in ((3.1, 4.0), (4.3, 5.2)):
+    stack("Metal1", "Metal3", x1, nsrc_track[0], x2, r1_heads[0][1][3])
+rect("Metal3", r1_heads[0][1][0], nsrc_track[0], pair_main[-1] + 1.2, nsrc_track[1])
 
 # detector pair, 1:4 common centroid with dummies, and xm6 at its end
 det_low, det_finger, det_length = 3.4, 5.0, 1.0
