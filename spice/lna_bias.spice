@@ -19,9 +19,9 @@ xm2 nright ngate nsrc vss sg13_lv_nmos w=24u l=0.13u ng=8 as=17.28p ad=4.56p ps=
 xm12 pgate ncasc nright vss sg13_lv_nmos w=24u l=0.13u ng=8 as=17.28p ad=4.56p ps=107.52u pd=27.04u ; same density as xm2, so xm2's vds equals xm1's
 
 * r1 is five short bars in series, because the bars' head resistance spreads less over process
-* than the body (8% against 10%), which keeps m1's gm within 10% of typical. at 1.03 um the heads hold
-* three contact cuts each, so the wiring resistance that a resistance extraction adds at the heads
-* stays near what the model takes off them
+* than the body (8% against 10%), which keeps m1's gm within 10% of typical. at 1.03 um each head
+* holds three contact cuts, so the resistance that an rc extraction adds at the heads stays near
+* what the model takes off them
 xr1a nsrc r1a vss rppd w=1.03u l=0.5u b=0 ; 967 ohm in all, gm of xm1 near 1/r at 94 ua
 xr1b r1a r1b vss rppd w=1.03u l=0.5u b=0
 xr1c r1b r1c vss rppd w=1.03u l=0.5u b=0
