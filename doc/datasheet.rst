@@ -729,7 +729,14 @@ of the bias cell's beta multiplier sits between two dummy fingers at the same pi
 because the kit's models carry no stress terms. In st_switch the attenuator's vss
 return and att node are plates with via arrays up to TopMetal2, the series units sit
 among the shunt units over the series switch, and the divider sits over the tracking
-switch. WIRING_RECORD
+switch.
+
+``make rc_record`` extracts the three drawn blocks finger by finger with capacitance
+only and with wiring resistance, and runs the receive benches under both. At ss_hot,
+with every block as now drawn, the resistance adds 0.10 dB of noise figure and takes
+2.75% of M1's gm (59.10 against 60.77 mS), against the aims of 0.05 dB and 2%. Most of
+what remains lies in lna_core and st_switch. The sign-off rows simulate the
+capacitance-only extraction.
 
 .. figure:: lna_core_layout.png
 

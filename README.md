@@ -192,7 +192,8 @@ its schematic, with no mismatch.
 | Contributors to the transistors' IM3 at tt | detector on rfout -14.40 dBm, cut off +2.02 dBm; mixer switches held linear +0.24 dB, bias feed -0.02 dB, self-test switch -0.01 dB, cascode twice as wide +1.94 dB | two-tone runs at -45 to -35 dBm a tone, schematic, one suspect changed in a copy each (the datasheet's Behavioural model section) |
 | Gain between receive and test with the detector switch but no stand-in | -0.71 (ss_cold), -0.81 (ss_hot), +0.18 (tt), +0.74 (ff_cold), +0.72 dB (ff_hot) | AC at 2.44 GHz, design bench in a copy, drawn blocks extracted |
 | Wiring resistance, all three drawn blocks extracted finger by finger, RC against capacitance-only | noise figure +0.119, +0.106, +0.144, +0.128 dB and M1's gm -7.3, -6.6, -6.7, -7.7% at tt, ss_cold, ss_hot and ff_hot, against 0.05 dB and 2%; gain -0.23 to -0.35 dB | `make rc_record` on commit ffc31a6 (lna_bias not yet redrawn) |
-| Wiring resistance, one block at a time at ss_hot | lna_bias gm -4.5%, noise figure +0.045 dB; lna_core gm -2.2%, +0.094 dB (from -6.3% and +0.27 dB before its redraw) | `make rc_record` with one block in RC, in a copy |
+| Wiring resistance after lna_bias's redraw, ss_hot | noise figure 1.955 against 2.057 dB (+0.103), M1's gm 60.77 against 59.10 mS (-2.75%), gain 18.98 against 18.78 dB; lna_bias alone in RC -0.53% and +0.005 dB | `make rc_record RC_CORNERS=ss_hot` on lna_bias of commit a00e44f |
+| Wiring resistance, one block at a time at ss_hot, before lna_bias's redraw | lna_bias gm -4.5%, noise figure +0.045 dB; lna_core gm -2.2%, +0.094 dB (from -6.3% and +0.27 dB before its redraw) | `make rc_record` with one block in RC, in a copy |
 | Wiring resistance of st_switch alone, 2.44 GHz, rfin over ref | -0.004 and +0.006 dB at tt and ff_hot with 25 ohm at rfin, +0.042 and +0.053 dB with 50 ohm, against -0.002, +0.077, +0.371 and +0.454 dB before the redraw | `signoff sim benches/st_switch_wiring.toml st_switch_ac` and its capacitance-only twin |
 
 ### Earlier circuits
