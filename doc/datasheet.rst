@@ -497,9 +497,15 @@ Threshold
 ~~~~~~~~~
 
 The threshold is the gain at which the detector difference at the verdict strobe
-crosses zero, found by ``make threshold`` with mismatch off. The searches ran on the
-circuit of commit 2aab3d1 with lna_core and st_switch extracted and lna_bias from its
-schematic.
+crosses zero, found by ``make threshold`` with mismatch off, lna_core and st_switch
+extracted and lna_bias from its schematic. With the detector switch, its stand-in load
+and the trim segment of ten units in place, the threshold reads 16.30 dB at tt and
+16.34 dB at ss_cold with the port at 50 ohm, and 15.73 dB at ff_hot with the port open,
+so the 17.5 dB part at ss_cold has 1.16 dB of room and the 14.5 dB part at ff_hot with
+the port open 1.23 dB. Before the trim moved from eight to ten units the same searches
+read 15.98 dB at ss_cold and 15.39 dB at ff_hot with the port open. The other corners
+and the 25 MHz tester were not searched again. The table and the figure below hold the
+circuit of commit 2aab3d1, before the detector switch and the new trim.
 
 .. list-table:: Self-test threshold, dB of gain
    :header-rows: 1
@@ -532,16 +538,17 @@ schematic.
 
 .. figure:: threshold.png
 
-   Self-test threshold by corner, with the 16.0 +- 0.4 dB design target and the
-   14.5 and 17.5 dB test gains.
+   Self-test threshold by corner on the circuit of commit 2aab3d1, with the
+   16.0 +- 0.4 dB design target of that circuit and the 14.5 and 17.5 dB test gains.
 
-Over the five corners the threshold stays within 15.92 to 16.14 dB. The detector
-difference changes by 9.4 (ff_hot) to 18.9 mV (ss_cold) per dB of gain around it
-(mean of the 14.5 and 17.5 dB rows). With mismatch, the sign-off rows pass all 40
-samples at 17.5 dB and fail all 40 at 14.5 dB over the five corners.
+On that circuit the threshold stayed within 15.92 to 16.14 dB over the five corners,
+and the detector difference changed by 9.4 (ff_hot) to 18.9 mV (ss_cold) per dB of
+gain around it (mean of the 14.5 and 17.5 dB rows). On the present circuit it changes
+by 9.4 mV/dB at ff_hot with the port open, 12.2 mV/dB at tt and 17.1 mV/dB at ss_cold.
 
-The 300-sample target is not met. At ff_hot, where the slope is least, 150 mismatch
-samples with the gain set to 14.5 dB were run, and 3 of them passed (2%). Their
+The 300-sample target is not met. On the circuit of commit a73d4e7, at ff_hot, where
+the slope is least, 150 mismatch samples with the gain set to 14.5 dB were run, and 3
+of them passed (2%). Their
 detector pairs lay 9.5 to 10.5 mV on the reference side, so the comparator's own
 offset exceeded that in those draws. The detector pair alone puts the threshold at a
 sigma of 0.44 dB there, with the lowest sample 0.54 dB above 14.5 dB. At ss_cold with
