@@ -99,8 +99,9 @@ Every bench feeds vdd through one supply model, a bond wire of 1 nH and 0.2 ohm
 (`benches/supply.inc`). vss, and with it the source winding's return, is the die's
 exposed-pad ground, taken as a low-inductance ground. The self-test is specified with
 the antenna port terminated in 50 ohm and a tester clock from 25 to 100 MHz. With the
-port left open the threshold falls by 0.46 to 0.59 dB over the five corners, and the
-project's row selftest_open_port_14p5 holds the 14.5 dB case to a fail at ff_hot.
+port left open the threshold fell by 0.46 to 0.59 dB over the five corners on the
+circuit of commit 2aab3d1, and the project's row selftest_open_port_14p5 holds the
+14.5 dB case to a fail at ff_hot, where the threshold is lowest.
 
 ## Views
 
@@ -238,7 +239,9 @@ one to expect. The rows judge the merged netlist, and at tt they hold either way
 ### Crossed corners
 
 The five sign-off corners pair slow devices with low supply and fast devices with high
-supply, and the passives with the devices. `make crossed` runs each block's short
+supply, and the passives with the devices. These runs hold the circuit of commit
+2aab3d1, before the detector switch, the stand-in load, the trim of ten units and the
+redrawn blocks, and are not rerun. `make crossed` runs each block's short
 benches once at six other pairings inside 1.08 to 1.32 V and -40 to 85 C, with no
 mismatch and the drawn blocks extracted (`benches/crossed.toml`). No figure missed its
 limit and no block stopped working there, so no case was added as a row.
