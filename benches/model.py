@@ -22,8 +22,10 @@ SOURCE_OHM = 50.0
 
 # available power of each of two tones, inside the region where im3 rises 3:1. With the
 # detector cut off, the products at -55 dbm a tone lie near -115 dbc, where the transient's own
-# error floor moves them, so the levels sit 10 db higher
+# error floor moves them, so the levels sit 10 db higher. A circuit whose products leave the
+# 3:1 region there is swept again 20 db lower, where a weaker intercept stays clear of the floor
 LEVELS_DBM = (-45.0, -40.0, -35.0)
+LOWER_LEVELS_DBM = (-65.0, -60.0, -55.0)
 STEPS_PER_PERIOD = 64
 
 # two tones 40 mhz apart, so every product falls on a 40 mhz grid that a 25 ns window resolves
@@ -118,11 +120,11 @@ def products(time, signal, start, stop):
     return model_fit.two_tone_products(time, signal, TONES, start, stop, HIGHEST_PRODUCT)
 
 
-def sweep(folder):
+def sweep(folder, levels):
     lines = []
-    for index, level in enumerate(LEVELS_DBM, 1):
+    for index, level in enumerate(levels, 1):
         lines += [f"xlevel{index} rfin_{index} rfout_{index} vdd_pin receive_path"] + two_tone_sources(index, level)
-    nodes = " ".join(f"v(rfin_{i}) v(rfout_{i})" for i in range(1, len(LEVELS_DBM) + 1))
+    nodes = " ".join(f"v(rfin_{i}) v(rfout_{i})" for i in range(1, len(levels) + 1))
     stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
     step = PERIOD / STEPS_PER_PERIOD
     deck = preamble("model: transistor two-tone sweep at 2.44 and 2.48 ghz") + receive_path() + "\n".join(lines + [
@@ -138,16 +140,24 @@ def sweep(folder):
     ])
     ngspice.run(deck, folder, "sweep")
 
-    time, signals = model_fit.read_waveform(folder / "sweep_wave.txt", 2 * len(LEVELS_DBM))
+    time, signals = model_fit.read_waveform(folder / "sweep_wave.txt", 2 * len(levels))
     columns = [[] for _ in model_fit.PHASORS]
-    for index in range(len(LEVELS_DBM)):
+    for index in range(len(levels)):
         rfin_1, rfin_2, _, _ = products(time, signals[2 * index], TWO_TONE_SETTLE, stop)
         rfout_1, rfout_2, lower, upper = products(time, signals[2 * index + 1], TWO_TONE_SETTLE, stop)
         for column, value in zip(columns, (rfin_1, rfin_2, rfout_1, rfout_2, lower, upper)):
             column.append(value)
     columns = [np.array(column) for column in columns]
-    model_fit.write_sweep(folder / "sweep.txt", LEVELS_DBM, *columns)
+    model_fit.write_sweep(folder / "sweep.txt", levels, *columns)
     return model_fit.read_sweep(folder / "sweep.txt")
+
+
+def transistor_fit(folder):
+    try:
+        return model_fit.fit(*sweep(folder, LEVELS_DBM)), LEVELS_DBM
+    except model_fit.RegionError as error:
+        print(f"model: {error}; swept again at {LOWER_LEVELS_DBM[0]:g} to {LOWER_LEVELS_DBM[-1]:g} dBm", file=sys.stderr)
+        return model_fit.fit(*sweep(folder, LOWER_LEVELS_DBM)), LOWER_LEVELS_DBM
 
 
 def load_noise(folder, card):
@@ -227,7 +237,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     ports = small_signal(folder)
-    fit = model_fit.fit(*sweep(folder))
+    fit, levels = transistor_fit(folder)
     # the model bench keeps the mixer load, whose noise lna_noise has already counted
     share = load_noise(folder, model_card(fit, ports, 0.0))
     if share >= ports["en"]:
@@ -252,6 +262,7 @@ def main():
         "zout_im": ports["zout"].imag,
         "transistor_nf_db": float(noise_figure_db(ports["en"], SOURCE_OHM)),
         "model_nf_db": float(noise_figure_db(model_en, SOURCE_OHM)),
+        "lowest_level_dbm": levels[0],
         "cpu_s": cpu.ru_utime + cpu.ru_stime,
     }
     for name, value in figures.items():

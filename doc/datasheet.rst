@@ -639,7 +639,9 @@ tones at 2.44 and 2.48 GHz, at -45, -40 and -35 dBm available a tone, and reads 
 phasors at both tones and at both IM3 products (2.40 and 2.52 GHz) over a 25 ns window
 after 10 ns of settling. a1 is the intercept of the 2.44 GHz gain against input power.
 Each product gives its own a3, the fit keeps the worse one, and it refuses a sweep
-whose worse product does not rise 3:1 within 0.3 dB/dB between neighbouring levels. The
+whose worse product does not rise 3:1 within 0.3 dB/dB between neighbouring levels. Such
+a sweep is run again at -65, -60 and -55 dBm a tone, and the bench fails if that one
+leaves the region too. The
 bench then simulates the compiled model: a two-tone transient gives the IIP3 (row
 iip3), and an AC run gives the gain at 2.44 GHz, which is compared with the transistors'
 AC gain (row model_agreement). The fit never sees that AC gain.

@@ -319,55 +319,12 @@ Planted fault that the detector switch hid
 With the detector cut off, the planted fault xfmr_source_reversed read -13.65 dBm of
 IIP3 at tt and -11.90 dBm at ff_cold, no longer under row iip3's -14 dBm, because the
 fault had moved the figure mainly through the detector. The fault now names row
-input_match, where it reads +6.2 to +7.3 dB of S11. A new planted fault,
-detector_always_connected, leaves the LNA-side detector on rfout, and bench model
-refuses its sweep because the products no longer rise 3:1.
-
-Wiring resistance of the drawn blocks
--------------------------------------
-
-Magic's RC extraction joins one continuous via array at a single node in its middle,
-so a bar stacked along its whole length by one array was reached at one point. M1's
-gate read 0.96 ohm so, and a 102 um Metal2 to Metal3 array along the series switch's
-rfin bar put 0.60 ohm on rfin. Via arrays are now drawn as rows of separate stacks or
-in 5 um pieces, and the gate reads 0.35 ohm and rfin 0.24 ohm.
-
-The first strapping of M1's gate rails in Metal2 and Metal3 ran beside the drain and
-source bars and added 20 fF to Cgd and 55 fF to Cgs, which cost 0.8 dB of gain and
-0.1 dB of noise figure at tt with capacitance alone. The upper rail stays Metal1, and
-the lower rail's upper metals keep 1 um from the source bar. lna_core's out pin sat at
-the far end of the drain plate, 0.36 ohm inside the tank loop (about 0.2 dB of gain
-with RC), and now sits at the tank capacitor. The layout script's via fitting loop had
-no bound and hung when a TopMetal1 stack could not fit its box; it now stops with an
-error.
-
-In st_switch the series switch's gate reached its decap through 10 to 19 ohm of
-0.6 um Metal2, so under RC the off switch again made a lossy shunt at rfin (-0.11 dB at
-att at 2.44 GHz while DC stayed put); the gate line is now fed every 5 um from a bus.
-The divider's top leg carried 5.9 ohm of wiring, which moved the reference by -0.34 dB
-under RC; the divider now sits over the tracking switch (1.8 ohm, -0.08 dB). rfin
-plates stacked to TopMetal2 took rfin to 0.09 ohm but added 76 fF at the LNA input
-(0.04 to 0.05 dB of noise figure, about 1 dB of S11), so rfin went back to Metal3.
-
-lna_bias's resistor r1 was three 0.615 um rppd bars with one contact cut a head. Magic
-adds about 15 ohm a cut while the kit's model takes only 4.5 ohm um / w off each head,
-and the nsrc stack had one cut a level, so about 5% stood in series with r1 and the
-bias current fell 8.2% under RC. r1 is now five 1.03 um bars with three cuts a head
-and the same share of head resistance, and nsrc goes through separate multi-cut stacks
-(-0.66% at tt, -0.97% at ss_hot).
-
-A self-test run with all drawn blocks in RC, finger by finger, ran past signoff's
-30-minute limit, so the threshold part of the wiring record (``make rc_threshold``)
-sets 90 minutes a run and has not been run.
-
-Verdict step taken from too close a reference
----------------------------------------------
-
-The verdict's 30 steps a period had been accepted from one comparison against 40 steps
-on one sample, converted at an assumed slope. Against 60 steps and reltol 1e-4, with
-the slope measured on the sample (9.9 mV/dB at tt), it read 0.22 to 0.25 mV (0.025 dB)
-low on all 8 samples at tt, outside the 0.02 dB allowed. The verdict now runs at 36
-steps (0.014 dB). reltol 3e-3 puts the node tolerance near 0.75 mV on the 0.25 V
-detector outputs and moved the strobe kick at ff_hot by up to 0.34 mV, so reltol stays
-at 1e-3. abstol of 1e-6, the one setting that cut the Newton iterations, wrecked the
-operating point of the microampere detectors.
+input_match, where it reads +6.2 to +7.3 dB of S11. A first replacement tied the
+detector's switch on, and bench model refused its sweep because the products no longer
+rose 3:1 at -45 to -35 dBm a tone; signoff counts a run with no figure as an error and
+not as a caught fault, and inside the cubic region that circuit read -13.3 dBm, above
+the limit, because the DC block and the switch still stand in the path. The planted
+fault detector_coupling_bypassed now connects the coupling capacitor ahead of the DC
+block and the switch, as the cell's earlier netlist had it. Bench model sweeps a circuit
+whose products leave the 3:1 region again 20 dB lower, where they rise 3:1 with the
+detector on rfout.

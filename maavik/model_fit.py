@@ -31,6 +31,10 @@ class FitError(ValueError):
     pass
 
 
+class RegionError(FitError):
+    """The products do not rise 3:1 over the sweep's levels."""
+
+
 @dataclass
 class Side:
     a3: complex
@@ -194,7 +198,7 @@ def fit(source_dbm, rfin_1, rfin_2, rfout_1, rfout_2, im3_lower, im3_upper):
     worse_name, worse = ("lower", lower) if lower.iip3_dbm <= upper.iip3_dbm else ("upper", upper)
     outside = [slope for slope in worse.slopes if abs(slope - 3) > SLOPE_TOLERANCE]
     if outside:
-        raise FitError(f"the {worse_name} im3 product rises {', '.join(f'{s:.2f}' for s in worse.slopes)} dB/dB, "
+        raise RegionError(f"the {worse_name} im3 product rises {', '.join(f'{s:.2f}' for s in worse.slopes)} dB/dB, "
                        "not 3:1, so the levels lie outside the cubic region")
     a3 = worse.a3
     return Fit(a1, a3, complex(a3 * np.conj(a1) / abs(a1)), worse.iip3_dbm, worse_name, lower, upper)
