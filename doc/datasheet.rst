@@ -480,7 +480,7 @@ a stale verdict.
 During the reference check the series switch is off, so the LNA's detector sees no
 tone while the reference detector sees the divided tone and wins by 29.7 mV or more. A
 switch in the comparator loads one of its integrating nodes while st_en is low, so
-that equal inputs read as the LNA ahead by 3.9 mV (ss_cold) to 15.2 mV (ff_hot). A die
+that equal inputs read as the LNA ahead by 4.8 mV (ss_cold) to 18.9 mV (ff_hot). A die
 with a dead bias cell or no tone presents equal inputs at both strobes, so it loses
 the reference check and fails, instead of being decided by its offset at both strobes.
 
@@ -590,24 +590,28 @@ comparator_offset gives the switched offset from the comparator's trip point wit
      - 0.70
      - 0.87
    * - Switched offset, mV
-     - 8.1
-     - 3.9
-     - 5.6
-     - 11.9
-     - 15.2
-   * - Offset over the difference
-     - 10.9
-     - 6.5
+     - 10.2
+     - 4.8
      - 7.3
-     - 17.0
-     - 17.5
+     - 14.8
+     - 18.9
+   * - Offset over the difference
+     - 13.8
+     - 8.0
+     - 9.5
+     - 21.1
+     - 21.7
 
 A die without the tone passes only if noise moves the verdict strobe's input above the
 reference check's by more than the switched offset. With Gaussian noise that is under
 one test in 10^10 at ss_cold, the worst corner, and far less elsewhere. Without the
 switched offset, as in the first design, such a die was decided by its own offset at
-both strobes and could pass in 9 to 25% of tests. A live reference still wins the
-reference check by 29.7 mV or more in every sign-off sample (ff_hot).
+both strobes and could pass in 9 to 25% of tests. The switched offset grew by a quarter
+(from 3.9 to 15.2 mV) after a die without the tone won the reference check at tt in one
+sign-off sample, its detector pair and comparator together favouring the reference by
+more than 8.1 mV. A live reference leads the check by 28.2 mV or more of detector
+difference in every sign-off sample, against the 18.9 mV offset at ff_hot, and won it
+in every sample of the last clean run.
 
 The verdict strobe's kick on the detector outputs is held by the project's row
 selftest_kick: at 16.0 dB and tt the differential step in the 100 ps after the strobe

@@ -647,3 +647,34 @@ minor points.
      - The project's row test_gain_shift (bench test_gain, within 0.15 dB at five
        corners), which runs on whatever view of the detector the configuration holds.
      - Row test_gain_shift.
+
+The first clean run after the detector switch failed two fixed-seed self-test rows,
+because the new devices changed every later mismatch draw. They are kept here as
+findings of that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D7
+     - At tt without the tone, sample 3 won the reference check: its detector pair
+       favoured the reference by 3.8 mV and its comparator by more than the switched
+       offset's 8.1 mV less that.
+     - serious
+     - The switched offset grew by a quarter (10.2 mV at tt, 18.9 mV at ff_hot), inside
+       the 28.2 mV by which a live reference leads the check at ff_hot.
+     - Row selftest_no_tone_check, and rows selftest_design_gain and
+       selftest_gain_17p5 for the live check.
+   * - D8
+     - At ff_hot with the port open, sample 1 passed at 14.5 dB, its detector pair
+       0.5 dB and its comparator more than 0.7 dB towards the LNA side. No divider trim
+       from 10 to 14 units holds both it and sample 3 of the 17.5 dB row.
+     - serious
+     - Not fixed. The detectors and the comparator must meet the random budget of the
+       plan (2.5 and 1.5 mV), which the next work builds.
+     - On the pending list (maavik:spec:selftest_open_port_14p5), and mismatch_300.

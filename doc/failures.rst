@@ -328,3 +328,20 @@ fault detector_coupling_bypassed now connects the coupling capacitor ahead of th
 block and the switch, as the cell's earlier netlist had it. Bench model sweeps a circuit
 whose products leave the 3:1 region again 20 dB lower, where they rise 3:1 with the
 detector on rfout.
+
+Fixed-seed self-test samples after the detector switch
+------------------------------------------------------
+
+The detector switch and its stand-in added devices, which changed every later mismatch
+draw of the fixed-seed samples. The next clean run failed two rows that had been met.
+At ff_hot with the port open, sample 1 passed at 14.5 dB: its detector pair left the
+reference ahead by only 4.65 mV, and its comparator's own offset favoured the LNA side by
+more. At tt without the tone, sample 3 won the reference check: its detector pair
+favoured the reference by 3.8 mV and its comparator by more than the 8.1 mV of switched
+offset less that. The switched offset grew by a quarter (xmofs and its dummy from 0.6 to
+0.75 um), which a live reference's lead of 28.2 mV at ff_hot allows, and the no-tone die
+then lost the check. No divider trim held both ff_hot samples: with 12 units sample 1
+still passed at -6.78 mV, and with 13 or 14 it failed but sample 3 of the 17.5 dB row
+then failed at 5.13 and 4.35 mV. Latch pairs four times larger at L = 0.5 um left sample
+1 passing. The cause is the random error of review rows L11 and L12, and the open-port
+row is on the pending list until the detectors and the comparator are rebuilt to it.

@@ -12,12 +12,12 @@ xminn nodeq inn tail vdd sg13_lv_pmos w=24u l=0.75u ng=6 as=5.76p ad=4.56p ps=34
 
 * reference check offset
 * while st_en is low, xmofs hangs its channel and source on nodep, so that side integrates slower
-* and equal inputs read as the lna ahead by 3.9 to 15.2 mv. A dead path or a missing tone then fails
-* the reference check, which a live reference wins by 29.7 mv or more. An extra input device did the
+* and equal inputs read as the lna ahead by 4.8 to 18.9 mv. A dead path or a missing tone then fails
+* the reference check, which a live reference wins by 28 mv or more. An extra input device did the
 * same statically, but it kicked the detector outputs unequally and reversed the offset
 xmenp st_en_b st_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; local inverse of st_en
 xmenn st_en_b st_en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; local inverse of st_en
-xmofs nodep st_en_b offset vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; 8.1 mv at tt, a fraction of a femtofarad
+xmofs nodep st_en_b offset vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; 10.2 mv at tt, a fraction of a femtofarad, wide enough that a no-tone die at tt lost the check
 xmdum nodeq vss dummy vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; always off, matches xmofs's drain on nodeq
 
 xmlp outn outp nodep vdd sg13_lv_pmos w=8u l=0.26u ng=2 as=2.72p ad=1.52p ps=17.4u pd=8.76u ; cross-coupled pmos, 2 um2 so its offset stays under the pair's

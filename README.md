@@ -47,10 +47,11 @@ the comparator once with the series switch still off, where the reference detect
 must win. It raises st_en, waits exactly 24 cycles, strobes again, and on the next
 edge latches the verdict, sets done and drops st_en. pass is set only when the
 first strobe saw the reference ahead and the second saw the LNA ahead. While st_en
-is low the comparator carries a switched offset of 3.9 to 15.2 mV towards the LNA
+is low the comparator carries a switched offset of 4.8 to 18.9 mV towards the LNA
 side, so a dead bias cell or a missing tone, which present equal inputs at both
 strobes, lose the reference check unless noise moves the two strobes apart by more
-than that offset (6.5 to 17.5 standard deviations of the estimate from .noise).
+than that offset (8 to 22 standard deviations of the estimate from .noise, which ran
+with the earlier offset of 3.9 to 15.2 mV).
 Any other opcode is ignored, and so is sdi while a test runs.
 
 | Port of maavik_top | Direction | Description |
@@ -208,7 +209,7 @@ detector switch, the stand-in load and the ten-unit trim, and are not rerun.
 | Self-test threshold, tester at 25 MHz, port at 50 ohm | tt 16.04, ff_hot 15.94 dB, 0.007 and 0.012 dB over the 100 MHz figures | `make threshold CORNER=... TESTER_MHZ=25` |
 | Self-test threshold, tester at 100 MHz, antenna port open | tt 15.51, ss_cold 15.58, ss_hot 15.56, ff_cold 15.49, ff_hot 15.44 dB, 0.46 to 0.57 dB under the terminated figures | `make threshold CORNER=... ANTENNA=open` |
 | Detector noise across the comparator inputs, switch on, no tone | 0.54, 0.43, 0.56, 0.51, 0.63 mV rms (tt, ss_cold, ss_hot, ff_cold, ff_hot), 0.60 to 0.87 mV rms between two strobes 250 ns apart | design bench detector_noise, .noise, lna_core and st_switch extracted |
-| Comparator's switched offset during the reference check | 8.1, 3.9, 5.6, 11.9, 15.2 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot), trip point within 0.23 mV of zero with the offset off | design bench comparator_offset, schematic, 60 kohm inputs, 0.42 mV steps |
+| Comparator's switched offset during the reference check, before it grew by a quarter | 8.1, 3.9, 5.6, 11.9, 15.2 mV (tt, ss_cold, ss_hot, ff_cold, ff_hot), trip point within 0.23 mV of zero with the offset off | design bench comparator_offset, schematic, 60 kohm inputs, 0.42 mV steps |
 | Verdict strobe's kick at 16.0 dB, ff corners | 0.02 mV at ff_cold (sample 6), 0.05 mV at ff_hot (sample 3) | bench selftest, single runs beside the sign-off run |
 | Mismatch samples at 14.5 dB, ff_hot, present circuit | samples 1 to 150 of 300 run, 3 pass (samples 27, 102 and 107), detector-pair threshold sigma 0.44 dB, lowest sample threshold 0.54 dB over 14.5 dB, slope 6.50 mV/dB | `signoff sim benches/mismatch.toml selftest --corner ff_hot --at target_gain_db=14.5 --samples 150` and `python3 -m maavik.mismatch`, circuit of commit a73d4e7, all three blocks extracted |
 | Mismatch samples at 17.5 dB, ss_cold, present circuit | samples 1 to 100 of 300 run, 100 pass, detector-pair threshold sigma 0.094 dB, highest sample threshold 0.90 dB under 17.5 dB, slope 24.9 mV/dB | `signoff sim benches/mismatch.toml selftest --corner ss_cold --at target_gain_db=17.5 --samples 100`, circuit of commit a73d4e7 |
