@@ -127,16 +127,13 @@ are drawn in `doc/lna_core_layout.png`, `doc/lna_bias_layout.png` and
 
 ## Results
 
-The figures below come from the clean `.ci/run` of commit a73d4e7, with lna_core,
+The figures below come from the clean `.ci/run` of commit CICOMMIT, with lna_core,
 lna_bias and st_switch simulated from their merged extractions and every other block
 from its schematic with estimated wire loads. signoff's own table calls each row "met
 on the schematic", because the benches also hold blocks that are not drawn. Band
-figures are the worst point from 2.400 to 2.4835 GHz. In that run every configuration
-ended in SIGNOFF PASS: lna_bias, lna_core and st_switch with DRC clean, LVS matched
-and their rows met, and the whole-circuit configuration with every row met and its
-four planted faults caught (start-up branch, transformer winding, the model's
-parameter path and the sequencer). The datasheet, `doc/datasheet.rst`, holds the same
-figures with the self-test's conditions and the model's parameters.
+figures are the worst point from 2.400 to 2.4835 GHz. CIVERDICT The datasheet,
+`doc/datasheet.rst`, holds the same figures with the self-test's conditions and the
+model's parameters.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -167,10 +164,12 @@ figures with the self-test's conditions and the model's parameters.
 | Route violations (flow) | 0 | 0 | OpenROAD flow, 100 MHz |
 | Worst setup or hold slack, 5% derate (flow) | 0 ns min | 0.34 ns slow, 0.113 ns fast | slow 1.08 V 125 C, fast 1.32 V -40 C Liberty |
 
-Three items stay open in `signoff/pending`: the 300-sample mismatch target, where
-3 of 150 samples at ff_hot pass the self-test with the gain at 14.5 dB (see Records),
-the CI time, 44 minutes against the 30 minute aim, and the wiring resistance of the
-drawn st_switch, which capacitance-only extraction does not show.
+The items open in `signoff/pending` are the self-test row at 14.5 dB with the antenna
+port open at ff_hot, where one fixed-seed sample passes because of the comparator's and
+the detector pair's offsets (the random error that the detectors' and the comparator's
+rebuild must bring within budget), the 300-sample mismatch target, the wiring
+resistance of the drawn blocks (noise figure and M1's gm under RC extraction, and the
+threshold under RC, not yet run), and the CI time.
 
 A blank cell is a corner that the row does not run. The kick row holds the
 differential step of the detector outputs in the 100 ps after the verdict strobe
@@ -190,7 +189,7 @@ its schematic, with no mismatch.
 | Self-test threshold, tester at 100 MHz, port at 50 ohm | tt 16.30, ss_cold 16.34 dB | `make threshold CORNER=...`, circuit of commit 1f2c0d4 (ten-unit trim, lna_core before its redraw); lna_core's new drawing came in during the ss_cold search |
 | Self-test threshold, tester at 100 MHz, antenna port open | ff_hot 15.73 dB | `make threshold CORNER=ff_hot ANTENNA=open`, same circuit |
 | Threshold before the trim moved from eight to ten units | ss_cold 15.98 dB, ff_hot with the port open 15.39 dB | `make threshold`, detector switch and stand-in in place |
-| Two-tone IIP3 of the transistors at five corners | TWO_TONE_SUMMARY | `make two_tone` figures, read from bench model's runs in the sign-off run below |
+| Two-tone IIP3 of the transistors at five corners | TWO_TONE_SUMMARY | bench model's figures at five corners in the clean run of the Results section, as `make two_tone` tabulates them |
 | Contributors to the transistors' IM3 at tt | detector on rfout -14.40 dBm, cut off +2.02 dBm; mixer switches held linear +0.24 dB, bias feed -0.02 dB, self-test switch -0.01 dB, cascode twice as wide +1.94 dB | two-tone runs at -45 to -35 dBm a tone, schematic, one suspect changed in a copy each (the datasheet's Behavioural model section) |
 | Gain between receive and test with the detector switch but no stand-in | -0.71 (ss_cold), -0.81 (ss_hot), +0.18 (tt), +0.74 (ff_cold), +0.72 dB (ff_hot) | AC at 2.44 GHz, design bench in a copy, drawn blocks extracted |
 | Wiring resistance, all three drawn blocks extracted finger by finger, RC against capacitance-only | noise figure +0.119, +0.106, +0.144, +0.128 dB and M1's gm -7.3, -6.6, -6.7, -7.7% at tt, ss_cold, ss_hot and ff_hot, against 0.05 dB and 2%; gain -0.23 to -0.35 dB | `make rc_record` on commit ffc31a6 (lna_bias not yet redrawn) |
