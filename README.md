@@ -303,9 +303,13 @@ and prints the list of open items, `signoff/pending`. While designing,
 mismatch off, and takes `TESTER_MHZ=25` and `ANTENNA=open`. `make crossed` runs the
 blocks' short benches at the crossed corners. `make mismatch_300` runs
 300 mismatch samples of the two tightest self-test rows and prints their pass count,
-the threshold's sigma and the worst sample's margin. `make two_tone` compares the
-model's IIP3 with a two-tone transient on the transistors at tt, `make flow` runs the
-sequencer through the OpenROAD flow alone, and `make plots` redraws the datasheet's
+the threshold's sigma and the worst sample's margin. `make two_tone` runs bench model
+at the five corners and tables the transistors' two-tone IIP3 on both products against
+the model's. `make rc_record` extracts the drawn blocks finger by finger with
+capacitance only and with wiring resistance and prints the receive figures of both side
+by side (`RC_CORNERS` and `RC_JOBS` set its corners and jobs), and `make rc_threshold`
+does the same for the self-test threshold, at over 30 minutes a run. `make flow` runs
+the sequencer through the OpenROAD flow alone, and `make plots` redraws the datasheet's
 curves from the receive benches at the five corners.
 
 The project needs the sign-off command `signoff`, installed on the machine, with
