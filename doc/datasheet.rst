@@ -178,7 +178,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one sign-off run, that of `signoff/maavik.toml` in the
-clean `.ci/run` of commit a73d4e7, and names the bench
+clean `.ci/run` of commit 566531c, and names the bench
 that made it. "Transistors, extracted" means the whole circuit in transistors with
 lna_core, lna_bias and st_switch simulated from their extractions and the other blocks
 from their schematics with estimated wire loads, the transformer and tank inductor
@@ -200,23 +200,23 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - From
    * - Gain, dB (lna_ac)
      - 18 min
-     - 22.38
-     - 22.98
-     - 22.92
-     - 20.48
-     - 20.55
+     - 22.51
+     - 21.85
+     - 21.74
+     - 20.90
+     - 20.97
      - transistors, extracted
    * - Noise figure, dB (lna_noise)
      - 3.5 max
-     - 1.33
-     - 1.10
-     - 1.60
-     - 1.06
-     - 1.54
+     - 1.35
+     - 1.12
+     - 1.64
+     - 1.07
+     - 1.55
      - transistors, extracted
    * - Noise figure at tt, dB (stretch)
      - 2.8 max
-     - 1.33
+     - 1.35
      -
      -
      -
@@ -224,27 +224,27 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - transistors, extracted
    * - S11, dB (lna_sp)
      - -8 max
-     - -14.0
-     - -17.1
-     - -16.7
-     - -12.4
-     - -11.8
+     - -15.8
+     - -19.2
+     - -18.9
+     - -13.8
+     - -13.2
      - transistors, extracted
    * - Rollett K, 0.1 to 10 GHz (lna_sp)
      - 1 min
-     - 9.4
-     - 11.8
-     - 9.8
-     - 9.6
-     - 8.1
+     - 10.7
+     - 13.8
+     - 11.5
+     - 10.7
+     - 9.0
      - transistors, extracted
    * - Reverse isolation, dB (lna_sp, stretch)
      - 30 min
-     - 40.0
-     - 41.1
-     - 39.6
-     - 41.4
-     - 40.2
+     - 40.6
+     - 42.2
+     - 40.6
+     - 41.7
+     - 40.3
      - transistors, extracted
    * - Supply power, mW, self-test off (power)
      - 11 max
@@ -256,19 +256,19 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - transistors, extracted
    * - Bias start-up at 1.08 V and -40 C, us (startup)
      - 2 max
-     - 0.63
-     - 0.80
+     - 0.64
+     - 0.81
      -
-     - 0.48
+     - 0.49
      -
      - transistors, extracted
    * - Whole circuit, gain at 2.44 GHz in transient, dB (top)
      - 18 min
-     - 22.88
-     - 23.23
-     - 23.18
-     - 21.17
-     - 21.26
+     - 22.78
+     - 22.43
+     - 22.34
+     - 21.52
+     - 21.61
      - transistors, extracted
    * - M1's gm, mS (lna_ac, the project's row)
      - 57.2 to 77.4
@@ -278,24 +278,40 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - 72.6
      - 72.4
      - transistors, extracted
+   * - Gain in test less gain in use, dB (test_gain, the project's row)
+     - -0.15 to 0.15
+     - -0.064
+     - +0.090
+     - +0.076
+     - -0.049
+     - -0.042
+     - transistors, extracted
+   * - Tone into the antenna port, test off, dBm (tone_leakage, the project's row)
+     - -55 max
+     - -60.0
+     - -59.1
+     - -58.4
+     - -61.2
+     - -60.1
+     - transistors, extracted
    * - IIP3 at 2.44 GHz, dBm (model)
      - -14 min
-     - -12.28
-     - -12.53
-     - -11.28
-     - -11.97
-     - -9.00
+     - 1.15
+     - -0.59
+     - -1.73
+     - 5.00
+     - 0.06
      - model
    * - Model against transistors, gain at 2.44 GHz, dB (model)
      - 0.5 max
-     - 0.017
-     - 0.009
-     - 0.012
-     - 0.027
-     - 0.029
-     - model and transistors
+     - 0.006
+     - 0.024
+     - 0.025
+     - 0.025
+     - 0.025
+     - model
    * - Self-test at the design's gain, samples passing (selftest)
-     - all pass
+     - all
      - 8 of 8
      - 8 of 8
      - 8 of 8
@@ -303,7 +319,7 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - 8 of 8
      - transistors, extracted
    * - Self-test at 17.5 dB, samples passing
-     - all pass
+     - all
      - 8 of 8
      - 8 of 8
      - 8 of 8
@@ -311,7 +327,7 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - 8 of 8
      - transistors, extracted
    * - Self-test at 14.5 dB, samples passing
-     - none pass
+     - none
      - 0 of 8
      - 0 of 8
      - 0 of 8
@@ -319,15 +335,15 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - 0 of 8
      - transistors, extracted
    * - Self-test at 14.5 dB, antenna port open
-     - none pass
+     - none
      -
      -
      -
      -
-     - 0 of 8
+     - 1 of 8
      - transistors, extracted
    * - Self-test with the bias cell held off
-     - none pass
+     - none
      - 0 of 4
      -
      -
@@ -335,7 +351,7 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - 0 of 4
      - transistors, extracted
    * - Self-test without the tone
-     - none pass
+     - none
      - 0 of 4
      -
      -
@@ -360,7 +376,7 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - transistors, extracted
    * - Comparator kick at the verdict, mV, gain at 16.0 dB
      - -0.25 to 0.25
-     - -0.12 to -0.10
+     - -0.17 to -0.13
      -
      -
      -
@@ -373,7 +389,7 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      -
      -
      -
-     - RTL in Icarus
+     - RTL, Icarus
    * - Unknown outputs after reset (logic)
      - 0
      - 0
@@ -381,7 +397,7 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      -
      -
      -
-     - RTL in Icarus
+     - RTL, Icarus
    * - Sequencer route violations (flow)
      - 0
      - 0
@@ -389,7 +405,7 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      -
      -
      -
-     - routed layout
+     - OpenROAD
    * - Worst slack, slow corner, 5% derate, ns (flow)
      - 0 min
      - 0.34
@@ -397,7 +413,7 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      -
      -
      -
-     - routed layout
+     - OpenROAD
    * - Worst slack, fast corner, 5% derate, ns (flow)
      - 0 min
      - 0.113
@@ -405,7 +421,8 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      -
      -
      -
-     - routed layout
+     - OpenROAD
+
 
 Typical curves
 --------------
@@ -655,14 +672,116 @@ because with the detector cut off the products at -65 dBm a tone stand 134 dB un
 tones, where the trapezoidal transient's own error moved them by 2 dB between 64 and
 128 steps a period. At -45 to -35 dBm they rise 3.00 to 3.13 dB/dB at every corner.
 
-MODEL_TABLE
+.. list-table:: Model parameters from bench model, and its figures
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - a1, dB at its phase in degrees
+     - 22.77 at 78.7
+     - 22.49 at 50.6
+     - 22.40 at 51.3
+     - 21.47 at 102.0
+     - 21.55 at 103.0
+   * - a3 relative to a1 (real, imaginary), 1/V2
+     - -142, 55
+     - -185, 66
+     - -247, 3
+     - -53, -2
+     - -163, -12
+   * - Input impedance, ohm
+     - 46.4 - j12.4
+     - 49.3 - j9.1
+     - 48.4 - j9.0
+     - 45.0 - j16.7
+     - 43.6 - j17.2
+   * - Output impedance, ohm
+     - 137 + j115
+     - 224 + j72
+     - 219 + j65
+     - 80 + j107
+     - 81 + j105
+   * - Noise figure, dB (model and transistors)
+     - 1.35
+     - 1.11
+     - 1.63
+     - 1.07
+     - 1.55
+   * - Transistors' IIP3, worse product, dBm
+     - 0.90
+     - -0.49
+     - -1.46
+     - 4.79
+     - 0.02
+   * - IIP3, dBm (row iip3)
+     - 1.15
+     - -0.59
+     - -1.73
+     - 5.00
+     - 0.06
+   * - Gain error at 2.44 GHz, dB (row model_agreement)
+     - 0.006
+     - 0.024
+     - 0.025
+     - 0.025
+     - 0.025
 
 The model's cubic is memoryless, so its two products are equal, and its quadrature part
-is formed by a time derivative scaled to 2.44 GHz. It reads between 0.2 dB under and
-0.4 dB over the transistors' worse product, which ``make two_tone`` records at the five
+is formed by a time derivative scaled to 2.44 GHz. It reads between 0.27 dB under and
+0.25 dB over the transistors' worse product, which ``make two_tone`` records at the five
 corners.
 
-TWO_TONE_TABLE
+.. list-table:: Two-tone IIP3 of the transistors, dBm at -45, -40 and -35 dBm a tone, against the model
+   :header-rows: 1
+   :widths: 12 20 20 14 14 10 10
+
+   * - Corner
+     - Lower product
+     - Upper product
+     - IM3 slopes, worse product
+     - Transistors, worse
+     - Model
+     - Model less transistors
+   * - tt
+     - 1.77, 1.74, 1.67
+     - 0.87, 0.85, 0.79
+     - 3.01, 3.02
+     - 0.90 (upper)
+     - 1.15
+     - +0.25
+   * - ss_cold
+     - -0.50, -0.54, -0.62
+     - -0.23, -0.27, -0.33
+     - 3.01, 3.03
+     - -0.49 (lower)
+     - -0.59
+     - -0.09
+   * - ss_hot
+     - -1.53, -1.55, -1.59
+     - -1.03, -1.05, -1.07
+     - 3.01, 3.01
+     - -1.46 (lower)
+     - -1.73
+     - -0.27
+   * - ff_cold
+     - 6.93, 6.87, 6.80
+     - 5.03, 5.02, 4.97
+     - 3.00, 3.02
+     - 4.79 (upper)
+     - 5.00
+     - +0.21
+   * - ff_hot
+     - 1.83, 1.72, 1.35
+     - 0.62, 0.52, 0.19
+     - 3.04, 3.13
+     - 0.02 (upper)
+     - 0.06
+     - +0.04
 
 The IM3 of the transistors came almost whole from the LNA-side detector while it stayed
 on rfout. Two-tone runs on the schematic at tt, each with one suspect taken out or held
@@ -697,7 +816,7 @@ linear, gave the worse product's intercept below.
 With the detector cut off, the cascode and the input device make what is left, the
 mixer switches about 5% of the IM3 voltage, and the bias feed and the self-test switch
 nothing that shows. The stand-in load that takes the detector's place in receive costs
-about 1.4 dB of intercept at tt, because its switch's channel carries the RF current
+about 1.3 dB of intercept at tt, because its switch's channel carries the RF current
 into 69 fF.
 
 Sequencer implementation

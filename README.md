@@ -137,28 +137,32 @@ model's parameters.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| Gain, dB (lna_ac) | 18 min | 22.38 | 22.98 | 22.92 | 20.48 | 20.55 |
-| Noise figure, dB (lna_noise) | 3.5 max | 1.33 | 1.10 | 1.60 | 1.06 | 1.54 |
-| S11, dB (lna_sp) | -8 max | -14.0 | -17.1 | -16.7 | -12.4 | -11.8 |
-| Rollett K, 0.1 to 10 GHz (lna_sp) | 1 min | 9.4 | 11.8 | 9.8 | 9.6 | 8.1 |
-| Reverse isolation, dB (lna_sp, stretch) | 30 min | 40.0 | 41.1 | 39.6 | 41.4 | 40.2 |
+| Gain, dB (lna_ac) | 18 min | 22.51 | 21.85 | 21.74 | 20.90 | 20.97 |
+| Noise figure, dB (lna_noise) | 3.5 max | 1.35 | 1.12 | 1.64 | 1.07 | 1.55 |
+| S11, dB (lna_sp) | -8 max | -15.8 | -19.2 | -18.9 | -13.8 | -13.2 |
+| Rollett K, 0.1 to 10 GHz (lna_sp) | 1 min | 10.7 | 13.8 | 11.5 | 10.7 | 9.0 |
+| Reverse isolation, dB (lna_sp, stretch) | 30 min | 40.6 | 42.2 | 40.6 | 41.7 | 40.3 |
 | M1's gm, mS (lna_ac, the project's row) | 57.2 to 77.4 | 67.3 | 61.8 | 60.8 | 72.6 | 72.4 |
-| Whole circuit, gain at 2.44 GHz in transient, dB (top) | 18 min | 22.88 | 23.23 | 23.18 | 21.17 | 21.26 |
-| IIP3 at 2.44 GHz, dBm (model) | -14 min | -12.28 | -12.53 | -11.28 | -11.97 | -9.00 |
-| Model against transistors, gain at 2.44 GHz, dB (model) | 0.5 max | 0.017 | 0.009 | 0.012 | 0.027 | 0.029 |
+| Gain in test less gain in use, 2.44 GHz, dB (test_gain, the project's row) | -0.15 to 0.15 | -0.064 | +0.090 | +0.076 | -0.049 | -0.042 |
+| Tone into the antenna port, test off, dBm (tone_leakage, the project's row) | -55 max | -60.0 | -59.1 | -58.4 | -61.2 | -60.1 |
+| Whole circuit, gain at 2.44 GHz in transient, dB (top) | 18 min | 22.78 | 22.43 | 22.34 | 21.52 | 21.61 |
+| IIP3 at 2.44 GHz, dBm (model) | -14 min | 1.15 | -0.59 | -1.73 | 5.00 | 0.06 |
+| Model against transistors, gain at 2.44 GHz, dB (model) | 0.5 max | 0.006 | 0.024 | 0.025 | 0.025 | 0.025 |
 | Self-test at the design's gain, samples passing (selftest) | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
 | Self-test with the gain shunted to 17.5 dB, samples passing | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
 | Self-test with the gain shunted to 14.5 dB, samples passing | none pass | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 | 0 of 8 |
-| Self-test with the bias cell held off, samples passing, and reference checks won | none | 0 and 0 of 4 | | | | 0 and 0 of 4 |
-| Self-test without the tone, samples passing, and reference checks won | none | 0 and 0 of 4 | | | | 0 and 0 of 4 |
-| Self-test at 14.5 dB with the antenna port open, samples passing | none pass | | | | | 0 of 8 |
+| Self-test with the bias cell held off, samples passing | none | 0 of 4 |  |  |  | 0 of 4 |
+| Reference checks won with the bias cell held off | none | 0 of 4 |  |  |  | 0 of 4 |
+| Self-test without the tone, samples passing | none | 0 of 4 |  |  |  | 0 of 4 |
+| Reference checks won without the tone | none | 0 of 4 |  |  |  | 0 of 4 |
+| Self-test at 14.5 dB with the antenna port open, samples passing | none pass |  |  |  |  | 1 of 8 |
 
 | Row | Limit | Figure | Conditions |
 |---|---|---|---|
 | Power (power) | 11 mW max | 8.37 mW | tt, 1.2 V, 27 C, self-test off |
-| Start-up (startup) | 2 us max | 0.63, 0.80, 0.48 us | tt, ss_cold, ff_cold at 1.08 V and -40 C, worse of the 200 ns and 1 ms ramps |
-| Noise figure at tt (stretch) | 2.8 dB max | 1.33 dB | tt |
-| Comparator kick at the verdict strobe (selftest, the project's row) | -0.25 to 0.25 mV | -0.12 to -0.10 mV | tt, gain shunted to 16.0 dB, 8 samples |
+| Start-up (startup) | 2 us max | 0.64, 0.81, 0.49 us | tt, ss_cold, ff_cold at 1.08 V and -40 C, worse of the 200 ns and 1 ms ramps |
+| Noise figure at tt (stretch) | 2.8 dB max | 1.35 dB | tt |
+| Comparator kick at the verdict strobe (selftest, the project's row) | -0.25 to 0.25 mV | -0.17 to -0.13 mV | tt, gain shunted to 16.0 dB (0.3 dB under the threshold), 8 samples |
 | Sequencer testbench, failed checks (logic) | 0 | 0 | Icarus, 100 and 25 MHz |
 | Unknown outputs after reset (logic) | 0 | 0 | Icarus |
 | Route violations (flow) | 0 | 0 | OpenROAD flow, 100 MHz |
@@ -189,7 +193,7 @@ its schematic, with no mismatch.
 | Self-test threshold, tester at 100 MHz, port at 50 ohm | tt 16.30, ss_cold 16.34 dB | `make threshold CORNER=...`, circuit of commit 1f2c0d4 (ten-unit trim, lna_core before its redraw); lna_core's new drawing came in during the ss_cold search |
 | Self-test threshold, tester at 100 MHz, antenna port open | ff_hot 15.73 dB | `make threshold CORNER=ff_hot ANTENNA=open`, same circuit |
 | Threshold before the trim moved from eight to ten units | ss_cold 15.98 dB, ff_hot with the port open 15.39 dB | `make threshold`, detector switch and stand-in in place |
-| Two-tone IIP3 of the transistors at five corners | TWO_TONE_SUMMARY | bench model's figures at five corners in the clean run of the Results section, as `make two_tone` tabulates them |
+| Two-tone IIP3 of the transistors at five corners | tt 0.90, ss_cold -0.49, ss_hot -1.46, ff_cold 4.79, ff_hot 0.02 dBm on the worse product (worst ss_hot), model within 0.27 dB, commit 566531c | bench model's figures at five corners in the clean run of the Results section, as `make two_tone` tabulates them |
 | Contributors to the transistors' IM3 at tt | detector on rfout -14.40 dBm, cut off +2.02 dBm; mixer switches held linear +0.24 dB, bias feed -0.02 dB, self-test switch -0.01 dB, cascode twice as wide +1.94 dB | two-tone runs at -45 to -35 dBm a tone, schematic, one suspect changed in a copy each (the datasheet's Behavioural model section) |
 | Gain between receive and test with the detector switch but no stand-in | -0.71 (ss_cold), -0.81 (ss_hot), +0.18 (tt), +0.74 (ff_cold), +0.72 dB (ff_hot) | AC at 2.44 GHz, design bench in a copy, drawn blocks extracted |
 | Wiring resistance, all three drawn blocks extracted finger by finger, RC against capacitance-only | noise figure +0.119, +0.106, +0.144, +0.128 dB and M1's gm -7.3, -6.6, -6.7, -7.7% at tt, ss_cold, ss_hot and ff_hot, against 0.05 dB and 2%; gain -0.23 to -0.35 dB | `make rc_record` on commit ffc31a6 (lna_bias not yet redrawn) |
