@@ -528,8 +528,12 @@ later work and are not built yet.
      - CI ran 44 minutes on 8 cores, mostly 152 self-test verdicts of about 100 s of
        CPU each, and would need about three hours on 2 cores.
      - serious
-     - Each verdict made cheaper, never fewer runs.
-     - The wall and CPU time of a clean-clone ``.ci/run``, in the README.
+     - Each verdict made cheaper, never fewer runs. The verdict was measured sample by
+       sample, and 36 steps a period with KLU (105 s of CPU) is the cheapest setting
+       within 0.02 dB of a finer run. A shorter wait needs faster detectors and is not
+       built.
+     - The clean ``.ci/run`` of commit 566531c: 69 minutes (1:08:55) and 7.10 CPU hours, so
+       still over. On the pending list (ci_time).
    * - P1
      - The plan's sequence had lost the reference check, so a self-test in power-down
        would pass about half of all dice.

@@ -127,11 +127,11 @@ are drawn in `doc/lna_core_layout.png`, `doc/lna_bias_layout.png` and
 
 ## Results
 
-The figures below come from the clean `.ci/run` of commit CICOMMIT, with lna_core,
+The figures below come from the clean `.ci/run` of commit 566531c, with lna_core,
 lna_bias and st_switch simulated from their merged extractions and every other block
 from its schematic with estimated wire loads. signoff's own table calls each row "met
 on the schematic", because the benches also hold blocks that are not drawn. Band
-figures are the worst point from 2.400 to 2.4835 GHz. CIVERDICT The datasheet,
+figures are the worst point from 2.400 to 2.4835 GHz. In that run lna_bias, lna_core and st_switch ended in SIGNOFF PASS (DRC clean, LVS matched, their rows met). The whole-circuit configuration met 26 of its 27 rows at every corner and left open only the open-port row, which is on the pending list; it failed on its planted fault model_gain_against_emf, whose patch no longer applied to the model bench after the sweep changed, and the patch was regenerated after the run. The other four faults were caught. The datasheet,
 `doc/datasheet.rst`, holds the same figures with the self-test's conditions and the
 model's parameters.
 
@@ -289,7 +289,7 @@ The remaining lever is a shorter fixed wait, which needs detectors that settle f
 so that the threshold stays the same for a tester clock of 25 and 100 MHz. It is not
 built, and CI stays over its 30 minute aim (see `signoff/pending`, row ci_time).
 
-CI_RUN_FIGURES
+The clean `.ci/run` of commit 566531c took 69 minutes (1:08:55) of wall time on 8 cores and 7.10 hours of CPU (user and system, from `times` and GNU time), against the aims of 30 minutes and 3 hours, so a 2-core machine would need about 213 minutes. 
 
 ## Use
 
