@@ -21,7 +21,7 @@ xcg gate vss cap_cmim w=36.8u l=36.8u ; 2 pf, keeps the drain step's miller kick
 * dc block and their own resistors, because the reference input has no dc level near vdd
 xcdc in sw_in cap_cmim w=52u l=52u ; 4 pf dc block, -j16 ohm, 5% of the drive lost against 0.2 pf
 xrsw_in vdd sw_in vss rppd w=0.5u l=95u b=0 ; 50 kohm, no dc current
-xmsw sw_out sw_gate sw_in vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 80 to 150 ohm on, a few percent of slope
+xmsw sw_out sw_gate sw_in vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; about 65 to 140 ohm on, some 7% of detector slope at ff_hot
 xrsw_out vdd sw_out vss rppd w=0.5u l=95u b=0 ; 50 kohm, no dc current
 xmsn_p sw_gate sense vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gate driver
 xmsn_n sw_gate sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gate driver
