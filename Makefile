@@ -9,7 +9,7 @@ LAYOUT_CELLS := lna_core lna_bias st_switch
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: all build rtl layout extracted layout_png test signoff sim threshold gmid mismatch_300 crossed flow plots osdi two_tone rc_record rc_threshold clean
+.PHONY: all build rtl layout extracted layout_png wide_space test signoff sim threshold gmid mismatch_300 crossed flow plots osdi two_tone rc_record rc_threshold clean
 
 all: build test signoff
 
@@ -23,6 +23,10 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py
 	mkdir -p $(dir $@)
 	klayout -zz -r $< -rd output=$@
+
+# the kit's width-dependent metal spaces on each drawn block, which the kit's deck does not report
+wide_space: layout
+	$(PYTHON) -m maavik.wide_space $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # extracted netlists with each device's fingers merged, which the whole-circuit rows simulate
 extracted: $(LAYOUT_CELLS:%=build/extracted/%_merged.spice)

@@ -848,7 +848,9 @@ Layout
 ------
 
 lna_core, lna_bias and st_switch are drawn, are DRC clean and match their schematics
-in LVS. The sign-off rows simulate their extracted netlists, with every capacitance
+in LVS. They also meet the kit's width-dependent metal spaces (M1.e, M1.f, M2.e to
+M5.e, M2.f to M5.f and TM2.bR) in the project's own check, which stands in for the
+kit's deck where both lines are wide. The sign-off rows simulate their extracted netlists, with every capacitance
 kept and the fingers of each device merged as the schematic draws them. The
 transformer and the tank inductor are lumped models outside the drawn core.
 

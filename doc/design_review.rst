@@ -682,3 +682,31 @@ findings of that run.
      - Not fixed. The detectors and the comparator must meet the random budget of the
        plan (2.5 and 1.5 mV), which the next work builds.
      - On the pending list (maavik:spec:selftest_open_port_14p5), and mismatch_300.
+
+Width-dependent metal spacing
+-----------------------------
+
+The drawn blocks were measured against the kit's rules for the space beside a wide
+metal line, which the sign-off DRC does not report where both lines are wide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Eleven spaces between two wide lines were under the kit's width-dependent
+       rules: M1.e (1) and M2.e to M4.e (3 each) in lna_core, M3.e (1) in lna_bias,
+       TM2.bR (1) in st_switch. The kit's deck measures these rules as the
+       separation between a metal and its own wide part, which gives no pair where
+       both lines are wide, so signoff's drc passed all three blocks.
+     - moderate
+     - Each space was opened to the rule (see Design failures, spaces beside wide
+       metal lines), and the project's own check of M1.e, M1.f, M2.e to M5.e, M2.f
+       to M5.f and TM2.bR stands in for the deck's.
+     - ``tests/test_wide_space.py`` in ``make test`` (each drawn block, and made-up
+       shapes of known space), and ``make wide_space``.

@@ -299,14 +299,15 @@ for i in (1, 3):
     rect("Metal1", r1_heads[i][1][0], r1_heads[i][1][1], 3.3, r1_heads[i + 1][1][3])
 rect("Metal1", 0.14, r1_heads[4][0][1], r1_heads[4][0][2], r1_heads[4][0][3])
 
-# nsrc from the lowest head onto a wide Metal3 track, through separate via stacks
+# nsrc from the lowest head onto a wide Metal3 track, through separate via stacks; the track runs
+# over both stacks of the last unit
 rect("Metal1", r1_heads[0][1][0], nsrc_track[0], 5.6, r1_heads[0][1][3])
 stack("Metal1", "Metal3", *r1_heads[0][1])
 for metal in ("Metal2", "Metal3"):
     rect(metal, r1_heads[0][1][0], nsrc_track[0], 5.2, r1_heads[0][1][3])
 for x1, x2 in ((3.1, 4.0), (4.3, 5.2)):
     stack("Metal1", "Metal3", x1, nsrc_track[0], x2, r1_heads[0][1][3])
-rect("Metal3", r1_heads[0][1][0], nsrc_track[0], pair_main[-1] + 1.2, nsrc_track[1])
+rect("Metal3", r1_heads[0][1][0], nsrc_track[0], pair_main[-1] + pair_unit - 0.05, nsrc_track[1])
 
 # detector pair, 1:4 common centroid with dummies, and xm6 at its end
 det_low, det_finger, det_length = 3.4, 5.0, 1.0

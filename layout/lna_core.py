@@ -116,8 +116,9 @@ def fingers(x, y, number, straps=True, bottom_bar=True, source_metal="Metal3", s
     return x + width
 
 
-# source and drain bars against the Via1 rows on each source strip
-BARS = {2: ((0.25, 1.15), (1.85, 2.75)), 4: ((0.10, 1.83), (2.05, 2.95))}
+# source and drain bars against the Via1 rows on each source strip, 0.24 um apart beside the wide
+# bars of four rows (Mn.e)
+BARS = {2: ((0.25, 1.15), (1.85, 2.75)), 4: ((0.12, 1.81), (2.05, 2.95))}
 
 
 def strip(x, k, y1, y2):
@@ -175,14 +176,16 @@ poly_bar(replica_left + 0.405, replica_left + 0.405 + PITCH, row1 + 3.18)
 
 # the lower gate rail is wide, strapped up to top metal and fed from the bus along its length.
 # its upper metals keep 1 um from the source bar and the upper rail stays Metal1 only, because
-# straps beside the source and drain bars added 55 fF to cgs and 20 fF to cgd, 0.7 dB of gain
+# straps beside the source and drain bars added 55 fF to cgs and 20 fF to cgd, 0.7 dB of gain.
+# its Metal1 keeps 0.23 um from the ring's, the space beside a wide line (M1.e)
 rail_left = m1_left - 0.53
 rail_right = last_gate + 0.13
+rail_bottom = ring_bottom + 0.92
 rect("Metal1", rail_left, row1 + 3.19, rail_right, row1 + 3.47)
-rect("Metal1", rail_left, ring_bottom + 0.9, rail_right, row1 - 0.19)
-islands("Metal1", "Metal5", rail_left, ring_bottom + 0.9, rail_right, row1 - 0.9)
+rect("Metal1", rail_left, rail_bottom, rail_right, row1 - 0.19)
+islands("Metal1", "Metal5", rail_left, rail_bottom, rail_right, row1 - 0.9)
 islands("Metal5", "TopMetal1", rail_left, ring_bottom + 0.9, rail_right, row1 - 0.9)
-rect("Metal1", rail_left, ring_bottom + 0.9, m1_left - 0.25, row1 + 3.47)
+rect("Metal1", rail_left, rail_bottom, m1_left - 0.25, row1 + 3.47)
 for x in sections[1:]:
     rect("Metal1", x - gap + 0.45, row1 - 0.19, x - gap + 0.75, row1 + 3.19)
 

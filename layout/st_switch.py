@@ -319,17 +319,20 @@ def tiles(bottom, top, x1, y1, x2, y2, size=10.0):
 
 
 # vss plates from Metal4 to TopMetal2 over both blocks, pin at the centre, because every 0.01 ohm
-# of the shunt leg's return moves the injected level by 0.02 db
+# of the shunt leg's return moves the injected level by 0.02 db. the TopMetal2 plate stops 5 um
+# short of the tone bus, the space recommended beside two wide TopMetal2 lines (TM2.bR)
 plate_top = TONE_BUS[0] - 2.0
+plate_top2 = TONE_BUS[0] - 5.0
 plate_low = DIVIDER_LINES[0][1] + 0.6
 rect("Metal4", ring_left + 0.1, LINES[0][0], dt_plate[0] - 0.86, LINES[3][1])
 rect("Metal4", ring_left + 0.1, plate_low, divider_right, LINES[3][1])
 rect("Metal5", ring_left + 0.1, LINES[0][0], divider_right, LINES[3][1])
-for metal in ("TopMetal1", "TopMetal2"):
-    rect(metal, ring_left + 1.7, LINES[0][0], divider_right, plate_top)
-tiles("Metal4", "TopMetal2", ring_left + 1.7, plate_low, divider_right, plate_top)
+rect("TopMetal1", ring_left + 1.7, LINES[0][0], divider_right, plate_top)
+rect("TopMetal2", ring_left + 1.7, LINES[0][0], divider_right, plate_top2)
+tiles("Metal4", "TopMetal1", ring_left + 1.7, plate_low, divider_right, plate_top)
+tiles("TopMetal1", "TopMetal2", ring_left + 1.7, plate_low, divider_right, plate_top2)
 stack("Metal1", "Metal4", ring_left + 0.1, LINES[0][0], ring_left + 0.7, LINES[3][1])
-label("vss", "TopMetal2", (slot_x(0) + slot_x(COLUMNS - 1)) / 2, (LINES[0][0] + plate_top) / 2)
+label("vss", "TopMetal2", (slot_x(0) + slot_x(COLUMNS - 1)) / 2, (LINES[0][0] + plate_top2) / 2)
 
 # tone bus from Metal1 to TopMetal2 over the top line, and a riser down to the tracking switch
 rect("Metal1", span(0, 0)[0], TONE_BUS[0], riser[1], TONE_BUS[1])

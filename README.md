@@ -108,9 +108,9 @@ circuit of commit 2aab3d1, and the project's row selftest_open_port_14p5 holds t
 
 | Block | Schematic | Layout | DRC | LVS | Extracted simulation |
 |---|---|---|---|---|---|
-| lna_core | `spice/lna_core.spice` | `layout/lna_core.py` | clean | matched | every row |
-| lna_bias | `spice/lna_bias.spice` | `layout/lna_bias.py` | clean | matched | every row |
-| st_switch | `spice/st_switch.spice` | `layout/st_switch.py` | clean | matched | every row |
+| lna_core | `spice/lna_core.spice` | `layout/lna_core.py` | clean, width-dependent spaces met | matched | every row |
+| lna_bias | `spice/lna_bias.spice` | `layout/lna_bias.py` | clean, width-dependent spaces met | matched | every row |
+| st_switch | `spice/st_switch.spice` | `layout/st_switch.py` | clean, width-dependent spaces met | matched | every row |
 | st_detector, st_comparator, mixer_load | SPICE | not drawn | | | schematic with estimated wire loads |
 | xfmr, tank_ind | lumped models | | | | |
 | st_sequencer | RTL | OpenROAD flow (`flow/`) | router: no violation, KLayout deck not run | not run (the flow's `make lvs` fails as installed) | Icarus in d_cosim |
@@ -124,6 +124,27 @@ the equal resistor units merged (`maavik/fingers.py`), every capacitance kept,
 because finger by finger a transient costs three to ten times as much. The layouts
 are drawn in `doc/lna_core_layout.png`, `doc/lna_bias_layout.png` and
 `doc/st_switch_layout.png` (`make layout_png`).
+
+The kit's rules ask for more space beside a wide line: M1.e and M1.f on Metal1, M2.e
+to M5.e and M2.f to M5.f on the lower metals, and the recommended TM2.bR on TopMetal2.
+signoff's drc runs the kit's KLayout deck, which measures each of them as the separation
+between a metal and that metal's own wide part. Where both lines are wide, each edge of
+the space bounds a shape of both inputs, and KLayout's separation gives no pair for it,
+so a space between two wide lines goes unreported; on made-up shapes a narrow line
+beside a wide one was reported and two wide lines were not. The project's own check,
+`maavik/wide_space.py`, measures the same eleven rules on the merged metal: every space
+under the rule's least space, facing over more than the rule's run, that runs beside the
+wide part of a line for more than that run. `make test` runs it on each drawn block
+(`tests/test_wide_space.py`, with made-up shapes of known space), and `make wide_space`
+prints its findings. All three blocks meet every one of the eleven.
+
+## Known issues
+
+- tool: signoff's drc does not report the kit's width-dependent metal spacing rules
+  (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR) where both lines are wide, for the
+  reason given under Views.
+  The project's own check stands in for them, in `make test`. No drawn block misses
+  one of them.
 
 ## Results
 
@@ -314,7 +335,8 @@ capacitance only and with wiring resistance and prints the receive figures of bo
 by side (`RC_CORNERS` and `RC_JOBS` set its corners and jobs), and `make rc_threshold`
 does the same for the self-test threshold, at over 30 minutes a run. `make flow` runs
 the sequencer through the OpenROAD flow alone, and `make plots` redraws the datasheet's
-curves from the receive benches at the five corners.
+curves from the receive benches at the five corners. `make wide_space` measures the
+width-dependent metal spaces of the drawn blocks.
 
 The project needs the sign-off command `signoff`, installed on the machine, with
 ngspice 45, OpenVAF, Icarus Verilog, KLayout, the IHP SG13G2 kit under `PDK_ROOT` and
@@ -332,7 +354,7 @@ that everything that failed is on the pending list.
 | `model/` | the LNA's Verilog-A model |
 | `flow/` | the sequencer's OpenROAD flow: configuration, constraints and the script |
 | `benches/` | ngspice benches of the specification's rows, the model bench, the sequencer's testbenches, the supply model, the tester, the blocks' own benches, the design benches |
-| `maavik/` | measurements: noise figure, start-up time, shunt and threshold searches, mismatch margins, the model's fit, transformer extractor, finger merging of extractions |
+| `maavik/` | measurements: noise figure, start-up time, shunt and threshold searches, mismatch margins, the model's fit, transformer extractor, finger merging of extractions, the width-dependent metal spaces of a layout |
 | `signoff/` | the locked specification and corners, the configurations and the pending list |
 | `tests/` | tests of the measurements, their cases and the planted faults |
 | `doc/` | the datasheet with its curves and their script, design review, design failures, the gm/ID sweep, the layout pictures |
