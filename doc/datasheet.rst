@@ -178,7 +178,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one sign-off run, that of `signoff/maavik.toml` in the
-clean `.ci/run` of commit 566531c, and names the bench
+clean `.ci/run` of commit d898bb7, and names the bench
 that made it. "Transistors, extracted" means the whole circuit in transistors with
 lna_core, lna_bias and st_switch simulated from their extractions and the other blocks
 from their schematics with estimated wire loads, the transformer and tank inductor
@@ -210,7 +210,7 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - 3.5 max
      - 1.35
      - 1.12
-     - 1.64
+     - 1.63
      - 1.07
      - 1.55
      - transistors, extracted
@@ -226,17 +226,17 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - -8 max
      - -15.8
      - -19.2
-     - -18.9
-     - -13.8
+     - -18.8
+     - -13.7
      - -13.2
      - transistors, extracted
    * - Rollett K, 0.1 to 10 GHz (lna_sp)
      - 1 min
      - 10.7
      - 13.8
-     - 11.5
-     - 10.7
-     - 9.0
+     - 11.4
+     - 10.6
+     - 8.9
      - transistors, extracted
    * - Reverse isolation, dB (lna_sp, stretch)
      - 30 min
@@ -264,10 +264,10 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - transistors, extracted
    * - Whole circuit, gain at 2.44 GHz in transient, dB (top)
      - 18 min
-     - 22.78
-     - 22.43
+     - 22.79
+     - 22.44
      - 22.34
-     - 21.52
+     - 21.53
      - 21.61
      - transistors, extracted
    * - M1's gm, mS (lna_ac, the project's row)
@@ -298,8 +298,8 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - -14 min
      - 1.15
      - -0.59
-     - -1.73
-     - 5.00
+     - -1.74
+     - 5.01
      - 0.06
      - model
    * - Model against transistors, gain at 2.44 GHz, dB (model)
@@ -683,11 +683,11 @@ tones, where the trapezoidal transient's own error moved them by 2 dB between 64
      - ff_cold
      - ff_hot
    * - a1, dB at its phase in degrees
-     - 22.77 at 78.7
-     - 22.49 at 50.6
-     - 22.40 at 51.3
-     - 21.47 at 102.0
-     - 21.55 at 103.0
+     - 22.78 at 78.8
+     - 22.49 at 50.8
+     - 22.40 at 51.4
+     - 21.47 at 102.1
+     - 21.56 at 103.1
    * - a3 relative to a1 (real, imaginary), 1/V2
      - -142, 55
      - -185, 66
@@ -695,11 +695,11 @@ tones, where the trapezoidal transient's own error moved them by 2 dB between 64
      - -53, -2
      - -163, -12
    * - Input impedance, ohm
-     - 46.4 - j12.4
-     - 49.3 - j9.1
-     - 48.4 - j9.0
-     - 45.0 - j16.7
-     - 43.6 - j17.2
+     - 46.4 - j12.5
+     - 49.3 - j9.2
+     - 48.4 - j9.1
+     - 45.0 - j16.8
+     - 43.6 - j17.3
    * - Output impedance, ohm
      - 137 + j115
      - 224 + j72
@@ -714,15 +714,15 @@ tones, where the trapezoidal transient's own error moved them by 2 dB between 64
      - 1.55
    * - Transistors' IIP3, worse product, dBm
      - 0.90
-     - -0.49
+     - -0.50
      - -1.46
-     - 4.79
+     - 4.80
      - 0.02
    * - IIP3, dBm (row iip3)
      - 1.15
      - -0.59
-     - -1.73
-     - 5.00
+     - -1.74
+     - 5.01
      - 0.06
    * - Gain error at 2.44 GHz, dB (row model_agreement)
      - 0.006
@@ -755,25 +755,25 @@ corners.
      - 1.15
      - +0.25
    * - ss_cold
-     - -0.50, -0.54, -0.62
-     - -0.23, -0.27, -0.33
+     - -0.51, -0.54, -0.62
+     - -0.23, -0.27, -0.34
      - 3.01, 3.03
-     - -0.49 (lower)
+     - -0.50 (lower)
      - -0.59
      - -0.09
    * - ss_hot
-     - -1.53, -1.55, -1.59
-     - -1.03, -1.05, -1.07
+     - -1.53, -1.56, -1.59
+     - -1.04, -1.05, -1.07
      - 3.01, 3.01
      - -1.46 (lower)
-     - -1.73
+     - -1.74
      - -0.27
    * - ff_cold
-     - 6.93, 6.87, 6.80
-     - 5.03, 5.02, 4.97
+     - 6.93, 6.88, 6.81
+     - 5.04, 5.02, 4.98
      - 3.00, 3.02
-     - 4.79 (upper)
-     - 5.00
+     - 4.80 (upper)
+     - 5.01
      - +0.21
    * - ff_hot
      - 1.83, 1.72, 1.35

@@ -487,12 +487,12 @@ later work and are not built yet.
      - serious
      - The shunt return and the att node drawn as plates with full via arrays up to
        top metal, the series units among the shunt units, the series switch under
-       the array's centre. The vss return is now 0.049 ohm from the units' heads to
-       the pin, 0.032 ohm of it the heads' own contacts, and att 0.005 ohm beyond the
-       heads. On st_switch alone at 2.44 GHz, RC against capacitance-only moves rfin
-       over ref by -0.004 and +0.006 dB at tt and ff_hot with 25 ohm at rfin, and by
-       +0.042 and +0.053 dB with 50 ohm (the port open), against +0.371 and +0.454 dB
-       before.
+       the array's centre. On commit d898bb7 the vss return is 0.051 ohm from the
+       units' heads to the pin, 0.032 ohm of it the heads' own contacts, and att 0.005
+       ohm beyond the heads. On st_switch alone at 2.44 GHz, RC against
+       capacitance-only moves rfin over ref by +0.004 and +0.015 dB at tt and ff_hot
+       with 25 ohm at rfin, and by +0.050 and +0.063 dB with 50 ohm (the port open),
+       against +0.371 and +0.454 dB before.
      - Bench st_switch_ac under ``benches/st_switch_wiring.toml`` and its
        capacitance-only twin. The threshold search through the whole circuit under RC
        (``make rc_threshold``) is not run, because one RC self-test run took over 30

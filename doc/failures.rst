@@ -356,8 +356,8 @@ to Metal4 (M2.e to M4.e, 0.24 um); in lna_bias, the nsrc track ending 0.22 um sh
 the last unit's second via stack on Metal3 (M3.e); in st_switch, the vss plate 2.0 um
 from the tone bus on TopMetal2 (TM2.bR, 5.0 um). The cause is that both lines of each
 space were wide, which the kit's deck leaves unreported (maavik, section Views). The rail now
-starts 0.23 um above the ring's Metal1, the source bar ends 0.24 um below the drain
-bar, the nsrc track runs over both stacks of the last unit, and the vss plate's
+starts 0.23 um above the ring's Metal1, the drain bar and the Metal4 plate above it
+start 0.24 um above the source bar, the nsrc track runs over both stacks of the last unit, and the vss plate's
 TopMetal2 stops 5.0 um below the tone bus while its TopMetal1 keeps the 2.0 um of
 TM1.b. The project's own check of the eleven rules (``maavik/wide_space.py``) runs in
 ``make test``.

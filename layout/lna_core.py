@@ -116,9 +116,10 @@ def fingers(x, y, number, straps=True, bottom_bar=True, source_metal="Metal3", s
     return x + width
 
 
-# source and drain bars against the Via1 rows on each source strip, 0.24 um apart beside the wide
-# bars of four rows (Mn.e)
-BARS = {2: ((0.25, 1.15), (1.85, 2.75)), 4: ((0.12, 1.81), (2.05, 2.95))}
+# source and drain bars against the Via1 rows on each source strip. beside the wide source bar of
+# four rows the drain bar keeps 0.24 um (Mn.e), taken from the drain side, whose resistance lies
+# under the cascode's source and costs no gm
+BARS = {2: ((0.25, 1.15), (1.85, 2.75)), 4: ((0.10, 1.83), (2.07, 2.95))}
 
 
 def strip(x, k, y1, y2):
@@ -204,9 +205,10 @@ m2_right = fingers(m2_left, row2, m2_fingers, source_metal="Metal4")
 gate_ring(m2_left, m2_right, row2)
 
 # mid and drain plates, and the source plate in Metal5 under a top metal strap with its pin at the centre
-rect("Metal4", m1_left - 0.1, row1 + 2.05, m1_right + 0.1, row2 + 1.15)
+mid_low, mid_high = BARS[4][1]
+rect("Metal4", m1_left - 0.1, row1 + mid_low, m1_right + 0.1, row2 + 1.15)
 for x in sections:
-    islands("Metal3", "Metal4", x + 0.56, row1 + 2.05, x + 0.30 + PITCH * m1_fingers - 0.56, row1 + 2.95)
+    islands("Metal3", "Metal4", x + 0.56, row1 + mid_low, x + 0.30 + PITCH * m1_fingers - 0.56, row1 + mid_high)
 rect("Metal3", m2_left - 0.1, row2 + 1.85, m2_right + 0.1, row2 + 7.1)
 rect("Metal5", m1_left - 0.1, row1 + 0.10, m1_right + 0.1, row2 + 1.15)
 islands("Metal5", "TopMetal1", m1_left, row1 + 2.0, m1_right, row2 + 1.15)
