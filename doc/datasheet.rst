@@ -178,7 +178,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one sign-off run, that of `signoff/maavik.toml` in the
-clean `.ci/run` of commit d898bb7, and names the bench
+clean `.ci/run` of commit 2090381, and names the bench
 that made it. "Transistors, extracted" means the whole circuit in transistors with
 lna_core, lna_bias and st_switch simulated from their extractions and the other blocks
 from their schematics with estimated wire loads, the transformer and tank inductor
@@ -298,7 +298,7 @@ does not run, and the slack rows time the slow and fast Liberty corners themselv
      - -14 min
      - 1.15
      - -0.59
-     - -1.74
+     - -1.73
      - 5.01
      - 0.06
      - model
@@ -699,7 +699,7 @@ tones, where the trapezoidal transient's own error moved them by 2 dB between 64
      - 49.3 - j9.2
      - 48.4 - j9.1
      - 45.0 - j16.8
-     - 43.6 - j17.3
+     - 43.6 - j17.2
    * - Output impedance, ohm
      - 137 + j115
      - 224 + j72
@@ -721,7 +721,7 @@ tones, where the trapezoidal transient's own error moved them by 2 dB between 64
    * - IIP3, dBm (row iip3)
      - 1.15
      - -0.59
-     - -1.74
+     - -1.73
      - 5.01
      - 0.06
    * - Gain error at 2.44 GHz, dB (row model_agreement)
@@ -766,11 +766,11 @@ corners.
      - -1.04, -1.05, -1.07
      - 3.01, 3.01
      - -1.46 (lower)
-     - -1.74
+     - -1.73
      - -0.27
    * - ff_cold
-     - 6.93, 6.88, 6.81
-     - 5.04, 5.02, 4.98
+     - 6.94, 6.88, 6.81
+     - 5.04, 5.03, 4.98
      - 3.00, 3.02
      - 4.80 (upper)
      - 5.01

@@ -148,7 +148,7 @@ prints its findings. All three blocks meet every one of the eleven.
 
 ## Results
 
-The figures below come from the clean `.ci/run` of commit d898bb7, with lna_core,
+The figures below come from the clean `.ci/run` of commit 2090381, with lna_core,
 lna_bias and st_switch simulated from their merged extractions and every other block
 from its schematic with estimated wire loads. signoff's own table calls each row "met
 on the schematic", because the benches also hold blocks that are not drawn. Band
@@ -171,7 +171,7 @@ model's parameters.
 | Gain in test less gain in use, 2.44 GHz, dB (test_gain, the project's row) | -0.15 to 0.15 | -0.064 | +0.090 | +0.076 | -0.049 | -0.042 |
 | Tone into the antenna port, test off, dBm (tone_leakage, the project's row) | -55 max | -60.0 | -59.1 | -58.4 | -61.2 | -60.1 |
 | Whole circuit, gain at 2.44 GHz in transient, dB (top) | 18 min | 22.79 | 22.44 | 22.34 | 21.53 | 21.61 |
-| IIP3 at 2.44 GHz, dBm (model) | -14 min | 1.15 | -0.59 | -1.74 | 5.01 | 0.06 |
+| IIP3 at 2.44 GHz, dBm (model) | -14 min | 1.15 | -0.59 | -1.73 | 5.01 | 0.06 |
 | Model against transistors, gain at 2.44 GHz, dB (model) | 0.5 max | 0.006 | 0.024 | 0.025 | 0.025 | 0.025 |
 | Self-test at the design's gain, samples passing (selftest) | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
 | Self-test with the gain shunted to 17.5 dB, samples passing | all pass | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 | 8 of 8 |
@@ -218,11 +218,11 @@ its schematic, with no mismatch.
 | Self-test threshold, tester at 100 MHz, port at 50 ohm | tt 16.30, ss_cold 16.34 dB | `make threshold CORNER=...`, circuit of commit 1f2c0d4 (ten-unit trim, lna_core before its redraw); lna_core's new drawing came in during the ss_cold search |
 | Self-test threshold, tester at 100 MHz, antenna port open | ff_hot 15.73 dB | `make threshold CORNER=ff_hot ANTENNA=open`, same circuit |
 | Threshold before the trim moved from eight to ten units | ss_cold 15.98 dB, ff_hot with the port open 15.39 dB | `make threshold`, detector switch and stand-in in place |
-| Two-tone IIP3 of the transistors at five corners | tt 0.90, ss_cold -0.50, ss_hot -1.46, ff_cold 4.80, ff_hot 0.02 dBm on the worse product (worst ss_hot), model within 0.27 dB, commit d898bb7 | bench model's figures at five corners in the clean run of the Results section, as `make two_tone` tabulates them |
+| Two-tone IIP3 of the transistors at five corners | tt 0.90, ss_cold -0.50, ss_hot -1.46, ff_cold 4.80, ff_hot 0.02 dBm on the worse product (worst ss_hot), model within 0.27 dB, commit 2090381 | bench model's figures at five corners in the clean run of the Results section, as `make two_tone` tabulates them |
 | Contributors to the transistors' IM3 at tt | detector on rfout -14.40 dBm, cut off +2.02 dBm; mixer switches held linear +0.24 dB, bias feed -0.02 dB, self-test switch -0.01 dB, cascode twice as wide +1.94 dB | two-tone runs at -45 to -35 dBm a tone, schematic, one suspect changed in a copy each (the datasheet's Behavioural model section) |
 | Gain between receive and test with the detector switch but no stand-in | -0.71 (ss_cold), -0.81 (ss_hot), +0.18 (tt), +0.74 (ff_cold), +0.72 dB (ff_hot) | AC at 2.44 GHz, design bench in a copy, drawn blocks extracted |
 | Wiring resistance, all three drawn blocks extracted finger by finger, RC against capacitance-only | noise figure +0.119, +0.106, +0.144, +0.128 dB and M1's gm -7.3, -6.6, -6.7, -7.7% at tt, ss_cold, ss_hot and ff_hot, against 0.05 dB and 2%; gain -0.23 to -0.35 dB | `make rc_record` on commit ffc31a6 (lna_bias not yet redrawn) |
-| Wiring resistance after lna_bias's redraw, ss_hot | noise figure 1.955 against 2.057 dB (+0.103), M1's gm 60.77 against 59.10 mS (-2.75%), gain 18.98 against 18.78 dB; lna_bias alone in RC -0.53% and +0.005 dB | `make rc_record RC_CORNERS=ss_hot` on lna_bias of commit a00e44f |
+| Wiring resistance after lna_bias's redraw, ss_hot | noise figure 1.955 against 2.057 dB (+0.103), M1's gm 60.77 against 59.10 mS (-2.75%), gain 18.98 against 18.78 dB; lna_bias alone in RC -0.53% and +0.005 dB; on commit 2090381 +0.103 dB and -2.74% (59.10 against 60.77 mS) | `make rc_record RC_CORNERS=ss_hot` on lna_bias of commit a00e44f, and on commit 2090381 |
 | Wiring resistance, one block at a time at ss_hot, before lna_bias's redraw | lna_bias gm -4.5%, noise figure +0.045 dB; lna_core gm -2.2%, +0.094 dB (from -6.3% and +0.27 dB before its redraw) | `make rc_record` with one block in RC, in a copy |
 | Wiring resistance of st_switch alone, 2.44 GHz, rfin over ref, RC less capacitance-only | +0.004 and +0.015 dB at tt and ff_hot with 25 ohm at rfin, +0.050 and +0.063 dB with 50 ohm, on commit d898bb7; vss return 0.051 ohm from the units' heads (`benches/st_switch_wiring.py`); against -0.002, +0.077, +0.371 and +0.454 dB before the redraw | `signoff sim benches/st_switch_wiring.toml st_switch_ac` and its capacitance-only twin |
 
@@ -314,13 +314,13 @@ The remaining lever is a shorter fixed wait, which needs detectors that settle f
 so that the threshold stays the same for a tester clock of 25 and 100 MHz. It is not
 built, and CI stays over its 30 minute aim (see `signoff/pending`, row ci_time).
 
-The clean `.ci/run` of commit d898bb7 took 33 minutes (32:54) of wall time on 8 cores
-and 3.40 hours of CPU (user and system, from `times` and GNU time), against the aims of
-30 minutes and 3 hours, so a 2-core machine would need about 102 minutes. The clean run
-of commit 566531c took 69 minutes and 7.10 hours of CPU in an earlier session on 8
-cores, with the layouts differing only in the spaces beside wide lines; neither run was
-repeated in the other's session, so what part of the difference comes from the machine
-is not known.
+The clean `.ci/run` of commit 2090381 took 37 minutes (36:38) of wall time on 8 cores
+and 3.87 hours of CPU (user and system, from `times` and GNU time), against the aims of
+30 minutes and 3 hours, so a 2-core machine would need about 116 minutes. In the same
+session the clean run of commit d898bb7, whose layouts differ only in lna_core's source
+and drain bars, took 33 minutes and 3.40 hours, and in an earlier session that of
+commit 566531c took 69 minutes and 7.10 hours. No run was repeated, so how much of that
+spread is the machine and how much the circuit is not known.
 
 ## Use
 
