@@ -699,7 +699,7 @@ metal line, which the sign-off DRC does not report where both lines are wide.
      - Fix
      - Covered by
    * - W1
-     - Eleven spaces between two wide lines were under the kit's width-dependent
+     - Twelve spaces between two wide lines were under the kit's width-dependent
        rules: M1.e (1) and M2.e to M4.e (3 each) in lna_core, M3.e (1) in lna_bias,
        TM2.bR (1) in st_switch. The kit's deck measures these rules as the
        separation between a metal and its own wide part, which gives no pair where

@@ -349,15 +349,16 @@ row is on the pending list until the detectors and the comparator are rebuilt to
 Spaces beside wide metal lines
 ------------------------------
 
-Eleven spaces in the drawn blocks were under the kit's width-dependent rules while the
+Twelve spaces in the drawn blocks were under the kit's width-dependent rules while the
 sign-off DRC passed: in lna_core, M1's lower gate rail 0.21 um from the guard ring's
 Metal1 (M1.e, 0.22 um) and each section's source and drain bars 0.22 um apart on Metal2
-to Metal4 (M2.e to M4.e, 0.24 um); in lna_bias, the nsrc track ending 0.22 um short of
-the last unit's second via stack on Metal3 (M3.e); in st_switch, the vss plate 2.0 um
-from the tone bus on TopMetal2 (TM2.bR, 5.0 um). The cause is that both lines of each
-space were wide, which the kit's deck leaves unreported (maavik, section Views). The rail now
-starts 0.23 um above the ring's Metal1, the drain bar and the Metal4 plate above it
-start 0.24 um above the source bar, the nsrc track runs over both stacks of the last unit, and the vss plate's
-TopMetal2 stops 5.0 um below the tone bus while its TopMetal1 keeps the 2.0 um of
-TM1.b. The project's own check of the eleven rules (``maavik/wide_space.py``) runs in
-``make test``.
+to Metal4 (M2.e to M4.e, 0.24 um, three sections); in lna_bias, the nsrc track ending
+0.22 um short of the last unit's second via stack on Metal3 (M3.e); in st_switch, the
+vss plate 2.0 um from the tone bus on TopMetal2 (TM2.bR, 5.0 um). The cause is that
+both lines of each space were wide, which the kit's deck leaves unreported (maavik,
+section Views). The rail now starts 0.23 um above the ring's Metal1; the drain bar and
+the Metal4 plate above it start 0.24 um above the source bar, which keeps its width,
+because narrowing the source bar instead cost M1 0.2% more of its gm under RC; the nsrc
+track runs over both stacks of the last unit; and the vss plate's TopMetal2 stops
+5.0 um below the tone bus while its TopMetal1 keeps the 2.0 um of TM1.b. The project's
+own check of the eleven rules (``maavik/wide_space.py``) runs in ``make test``.
