@@ -117,8 +117,8 @@ def fingers(x, y, number, straps=True, bottom_bar=True, source_metal="Metal3", s
 
 
 # source and drain bars against the Via1 rows on each source strip. beside the wide source bar of
-# four rows the drain bar keeps 0.24 um (Mn.e), taken from the drain side, whose resistance lies
-# under the cascode's source and costs no gm
+# four rows the drain bar keeps 0.24 um (Mn.e), the room taken from the drain bar, whose
+# resistance is in series with the cascode's source and not with M1's
 BARS = {2: ((0.25, 1.15), (1.85, 2.75)), 4: ((0.10, 1.83), (2.07, 2.95))}
 
 

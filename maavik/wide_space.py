@@ -4,8 +4,8 @@ SG13G2's design rules ask for more space beside a wide line: M1.e (0.22 um besid
 Metal1 line wider than 0.3 um over a run of more than 1.0 um), M1.f (0.6 um beside one
 wider than 10 um over more than 10 um), Mn.e and Mn.f (0.24 um and 0.6 um on Metal2 to
 Metal5, beside lines wider than 0.39 um and 10 um) and the recommended TM2.bR (5.0 um
-beside a TopMetal2 line wider than 5.0 um over more than 50 um, away from the inductor
-marker). The kit's KLayout deck, which sign-off runs, measures each of them as the
+beside a TopMetal2 line wider than 5.0 um over more than 50 um, the wide line away from
+the inductor marker). The kit's KLayout deck, which sign-off runs, measures each of them as the
 separation between the metal and its own wide part. Where both lines are wide, each edge
 of the space bounds a shape of both inputs and KLayout's separation gives no pair for it,
 so a space between two wide lines goes unreported. Here the same rule reads:
@@ -53,12 +53,14 @@ def um(value):
     return int(round(value / DBU_UM))
 
 
-def misses(metal, rule):
+def misses(metal, rule, lines=None):
     """The middle of each space that misses a rule in a merged metal region, in database units of 1 nm.
 
-    A space is placed at the middle of its stretch beside the wide part."""
+    Wide parts are taken from lines (default the metal itself); every shape of the metal is
+    judged beside them. A space is placed at the middle of its stretch beside the wide part."""
     half = um(rule.wide_um) // 2
-    wide = metal.sized(-half).sized(half) & metal
+    lines = metal if lines is None else lines
+    wide = lines.sized(-half).sized(half) & lines
     if wide.is_empty():
         return []
     outline = wide.edges()
@@ -82,16 +84,16 @@ def middle(point, edge):
     return ((point.x + foot[0]) / 2, (point.y + foot[1]) / 2)
 
 
-def check_layout(layout, cell, rules=None):
+def check_layout(layout, cell):
     """(rule, [(x, y) in um]) for every rule that a cell misses."""
     report = []
     inductor = db.Region(cell.begin_shapes_rec(layout.layer(*INDUCTOR_MARKER)))
-    for rule in rules or metal_rules():
+    for rule in metal_rules():
         metal = db.Region(cell.begin_shapes_rec(layout.layer(*rule.layer)))
-        if rule.name == "TM2.bR":
-            metal = metal - inductor
         metal.merge()
-        places = [(round(x * DBU_UM, 3), round(y * DBU_UM, 3)) for x, y in misses(metal, rule)]
+        # TM2.bR takes its wide lines away from the inductor marker and judges all TopMetal2 beside them
+        lines = metal - inductor if rule.name == "TM2.bR" else None
+        places = [(round(x * DBU_UM, 3), round(y * DBU_UM, 3)) for x, y in misses(metal, rule, lines)]
         if places:
             report.append((rule, sorted(places)))
     return report

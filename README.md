@@ -130,8 +130,10 @@ to M5.e and M2.f to M5.f on the lower metals, and the recommended TM2.bR on TopM
 signoff's drc runs the kit's KLayout deck, which measures each of them as the separation
 between a metal and that metal's own wide part. Where both lines are wide, each edge of
 the space bounds a shape of both inputs, and KLayout's separation gives no pair for it,
-so a space between two wide lines goes unreported; on made-up shapes a narrow line
-beside a wide one was reported and two wide lines were not. The project's own check,
+so a space between two wide lines goes unreported. That separation, run on made-up
+shapes, reported a narrow line beside a wide one and not two wide lines, and the kit's
+deck passed all three blocks while they still held the twelve spaces that the design
+failures list under spaces beside wide metal lines. The project's own check,
 `maavik/wide_space.py`, measures the same eleven rules on the merged metal: every space
 under the rule's least space, facing over more than the rule's run, that runs beside the
 wide part of a line for more than that run. `make test` runs it on each drawn block
